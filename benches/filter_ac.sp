@@ -1,0 +1,81 @@
+filter ac response after tuning
+vvdd vdd 0 {vdd}
+vtf vtf 0 1.6
+vtq vtq 0 1.6
+vsb sb 0 0
+vsc sc 0 0
+vinp inp 0 dc 0 ac 0.5
+vinn inn 0 dc 0 ac -0.5
+rsp inp inpd 50
+rsn inn innd 50
+xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ladder_bpf
+cldp outp 0 100f
+cldn outn 0 100f
+.include cells/ladder_bpf.spice
+.include benches/tune.inc
+.control
+save outp outn xdut.gp xdut.gn
+ac lin 801 40e6 60e6
+let h = (v(outp) - v(outn)) / (v(xdut.gp) - v(xdut.gn))
+let hdb = db(h)
+meas ac gain_peak max hdb
+let edge = gain_peak - 3
+meas ac flo when hdb=edge rise=1
+meas ac fhi when hdb=edge fall=last
+let fc = sqrt(flo * fhi) / 1e6
+let bw = (fhi - flo) / 1e6
+let a40 = gain_peak - hdb[0]
+let a60 = gain_peak - hdb[800]
+meas ac g50 find hdb at=50e6
+let freq_mhz = real(frequency) / 1e6
+let gain_db = hdb
+setscale freq_mhz
+set wr_singlescale
+set wr_vecnames
+wrdata response.dat gain_db
+
+* ripple: peak to valley between the outermost maxima of the passband
+let first = -1
+let last = -1
+let k = 1
+while k < 800
+  if hdb[k] > edge
+    if hdb[k] >= hdb[k - 1]
+      if hdb[k] > hdb[k + 1]
+        if first < 0
+          let first = k
+        end
+        let last = k
+      end
+    end
+  end
+  let k = k + 1
+end
+let top = hdb[first]
+let bottom = hdb[first]
+let k = first
+while k <= last
+  if hdb[k] > top
+    let top = hdb[k]
+  end
+  if hdb[k] < bottom
+    let bottom = hdb[k]
+  end
+  let k = k + 1
+end
+let ripple = top - bottom
+echo "fc_mhz = $&fc"
+echo "bw_mhz = $&bw"
+echo "ripple_db = $&ripple"
+echo "atten40_db = $&a40"
+echo "atten60_db = $&a60"
+echo "gain_db = $&g50"
+destroy all
+
+* group delay at 50 MHz
+ac lin 3 49.9e6 50.1e6
+let h = (v(outp) - v(outn)) / (v(xdut.gp) - v(xdut.gn))
+let gd = -ph(h[2] / h[0]) / (2 * pi * 0.2e6) * 1e9
+echo "gd_ns = $&gd"
+.endc
+.end

@@ -1,0 +1,26 @@
+filter output noise in the passband after tuning
+vvdd vdd 0 {vdd}
+vtf vtf 0 1.6
+vtq vtq 0 1.6
+vsb sb 0 0
+vsc sc 0 0
+vinp inp 0 dc 0 ac 0.5
+vinn inn 0 dc 0 ac -0.5
+rsp inp inpd 50
+rsn inn innd 50
+xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ladder_bpf
+cldp outp 0 100f
+cldn outn 0 100f
+.include cells/ladder_bpf.spice
+.include benches/tune.inc
+.control
+* output noise density over the band, integrated by the trapezoid rule
+noise v(outp, outn) vinp lin 101 47.5e6 52.5e6
+setplot noise1
+let density = onoise_spectrum * onoise_spectrum
+let df = 5e6 / 100
+let power = (mean(density) * 101 - (density[0] + density[100]) / 2) * df
+let vn = sqrt(power) * 1e6
+echo "vn_uv = $&vn"
+.endc
+.end

@@ -1,0 +1,33 @@
+resonator A in its place, tuned, then alone
+vvdd vdd 0 {vdd}
+vtf vtf 0 1.6
+vtq vtq 0 1.6
+vsb sb 0 0
+vsc sc 0 0
+vinp inp 0 dc 0 ac 0.5
+vinn inn 0 dc 0 ac -0.5
+rsp inp inpd 50
+rsn inn innd 50
+xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ladder_bpf
+cldp outp 0 100f
+cldn outn 0 100f
+.include cells/ladder_bpf.spice
+.include benches/tune.inc
+.control
+* B and C shorted: A between its input units and its termination
+alter vsb = $vdd_on
+alter vsc = $vdd_on
+save xdut.ax1p xdut.ax1n xdut.gp xdut.gn
+ac lin 401 40e6 60e6
+let h = (v(xdut.ax1p) - v(xdut.ax1n)) / (v(xdut.gp) - v(xdut.gn))
+let hdb = db(h)
+meas ac peak max hdb
+let edge = peak - 3
+meas ac flo when hdb=edge rise=1
+meas ac fhi when hdb=edge fall=last
+let f0 = sqrt(flo * fhi) / 1e6
+let q = sqrt(flo * fhi) / (fhi - flo)
+echo "f0_mhz = $&f0"
+echo "q = $&q"
+.endc
+.end

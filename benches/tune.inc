@@ -1,0 +1,182 @@
+* shared tuning search, after dishal's first step
+* the including deck names: xdut (ladder_bpf) with its outputs on outp and outn and its
+* supply on vdd, the sources vtf, vtq, vsb and vsc, and an ac drive of +-0.5 on the inputs
+
+* start every operating point from a latched common mode, so a latch is found
+* rather than the metastable balanced point
+.nodeset v(xdut.ax1p)=1.2 v(xdut.ax1n)=1.2 v(xdut.ax2p)=0.3 v(xdut.ax2n)=0.3
+.nodeset v(xdut.bx1p)=1.2 v(xdut.bx1n)=1.2 v(xdut.bx2p)=0.3 v(xdut.bx2n)=0.3
+.nodeset v(outp)=1.2 v(outn)=1.2 v(xdut.cx2p)=0.3 v(xdut.cx2n)=0.3
+
+.control
+op
+let vddval = v(vdd)
+set vdd_on = "$&vddval"
+destroy all
+
+set vf = 1.60
+set dq = 0
+set tune_failed = 0
+set worst_cm = 0
+
+repeat 2
+  * step 1: resonator A alone, VTUNE_F for the peak at 50 MHz
+  * step 2: whole filter, VTUNE_Q - VTUNE_F for -6.02 dB at 50 MHz
+  foreach stepf 1 0
+    if $stepf = 1
+      alter vsb = $vdd_on
+      alter vsc = $vdd_on
+      set lo = 1.10
+      set hi = 2.10
+      set trials = 14
+    else
+      alter vsb = 0
+      alter vsc = 0
+      set lo = -0.20
+      set hi = 0.20
+      set trials = 12
+    end
+    set n = 0
+    repeat 14
+      if $tune_failed = 0 and $n < $trials
+        if $n = 0
+          set x = $lo
+        else
+          if $n = 1
+            set x = $hi
+          else
+            let xv = ($lo + $hi) / 2
+            set x = "$&xv"
+          end
+        end
+        if $stepf = 1
+          alter vtf = $x
+          let vqv = $x + $dq
+        else
+          alter vtf = $vf
+          let vqv = $vf + $x
+        end
+        set vq = "$&vqv"
+        alter vtq = $vq
+
+        * common modes against VCM
+        op
+        let vcm = v(xdut.vcm)
+        let cm = vector(6)
+        let cm[0] = abs((v(xdut.ax1p) + v(xdut.ax1n)) / 2 - vcm)
+        let cm[1] = abs((v(xdut.ax2p) + v(xdut.ax2n)) / 2 - vcm)
+        let cm[2] = abs((v(xdut.bx1p) + v(xdut.bx1n)) / 2 - vcm)
+        let cm[3] = abs((v(xdut.bx2p) + v(xdut.bx2n)) / 2 - vcm)
+        let cm[4] = abs((v(outp) + v(outn)) / 2 - vcm)
+        let cm[5] = abs((v(xdut.cx2p) + v(xdut.cx2n)) / 2 - vcm)
+        let cmmax = maximum(cm)
+        set cmerr = "$&cmmax"
+        if cmmax > 0.1
+          echo "tune: common mode $cmerr V from VCM at trial $x, VTUNE_Q = $vq"
+          set tune_failed = 1
+        end
+        destroy all
+
+        * three points around 50 MHz
+        ac lin 3 49.9e6 50.1e6
+        if $stepf = 1
+          let h = v(xdut.ax1p) - v(xdut.ax1n)
+          let crit = mag(h[2]) - mag(h[0])
+        else
+          let h = (v(outp) - v(outn)) / (v(xdut.gp) - v(xdut.gn))
+          let crit = mag(h[1]) - 0.5
+        end
+        * a negative group delay is a negative loss, which the magnitude alone
+        * cannot tell from the mirror positive loss: count it as too little loss
+        let gdv = -ph(h[2] / h[0]) / (2 * pi * 0.2e6)
+        if $stepf = 0
+          if gdv <= 0
+            let crit = 1
+          end
+        end
+        set crit = "$&crit"
+        destroy all
+
+        * bracket, then bisect
+        if $n = 0
+          set crit_lo = $crit
+        else
+          let side = $crit * $crit_lo
+          if $n = 1
+            if side >= 0
+              echo "tune: step $stepf target not bracketed by $lo .. $hi"
+              set tune_failed = 1
+            end
+          else
+            if side > 0
+              set lo = $x
+            else
+              set hi = $x
+            end
+          end
+        end
+        let nv = $n + 1
+        set n = "$&nv"
+        destroy all
+      end
+    end
+    let xv = ($lo + $hi) / 2
+    if $stepf = 1
+      set vf = "$&xv"
+    else
+      set dq = "$&xv"
+    end
+    destroy all
+  end
+end
+
+* leave the filter tuned, and check it: common modes, and a positive group
+* delay for resonator A alone and for the whole filter
+alter vtf = $vf
+let vqv = $vf + $dq
+set vq = "$&vqv"
+alter vtq = $vq
+alter vsb = $vdd_on
+alter vsc = $vdd_on
+ac lin 3 49.9e6 50.1e6
+let h = v(xdut.ax1p) - v(xdut.ax1n)
+let gda = -ph(h[2] / h[0]) / (2 * pi * 0.2e6)
+set gd_a = "$&gda"
+destroy all
+alter vsb = 0
+alter vsc = 0
+op
+let vcm = v(xdut.vcm)
+let cm = vector(6)
+let cm[0] = abs((v(xdut.ax1p) + v(xdut.ax1n)) / 2 - vcm)
+let cm[1] = abs((v(xdut.ax2p) + v(xdut.ax2n)) / 2 - vcm)
+let cm[2] = abs((v(xdut.bx1p) + v(xdut.bx1n)) / 2 - vcm)
+let cm[3] = abs((v(xdut.bx2p) + v(xdut.bx2n)) / 2 - vcm)
+let cm[4] = abs((v(outp) + v(outn)) / 2 - vcm)
+let cm[5] = abs((v(xdut.cx2p) + v(xdut.cx2n)) / 2 - vcm)
+let cmmax = maximum(cm)
+set cmerr = "$&cmmax"
+destroy all
+ac lin 3 49.9e6 50.1e6
+let h = (v(outp) - v(outn)) / (v(xdut.gp) - v(xdut.gn))
+let gdf = -ph(h[2] / h[0]) / (2 * pi * 0.2e6)
+set gd_f = "$&gdf"
+destroy all
+echo "tune: VTUNE_F $vf V, VTUNE_Q $vq V, worst common mode $cmerr V, group delay $gd_a s alone and $gd_f s whole"
+if $gd_a <= 0
+  set tune_failed = 1
+end
+if $gd_f <= 0
+  set tune_failed = 1
+end
+if $cmerr > 0.1
+  set tune_failed = 1
+end
+destroy all
+if $tune_failed = 1
+  echo "tune: search failed"
+  quit 1
+end
+echo "vtune_f = $vf"
+echo "vtune_q = $vq"
+.endc

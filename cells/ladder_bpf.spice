@@ -1,0 +1,80 @@
+* 50 MHz sixth-order butterworth leapfrog bandpass, top level
+
+.subckt ladder_bpf INP INN OUTP OUTN VDD VTUNE_F VTUNE_Q VSS SHORT_B SHORT_C DETP DETN
+
+* bias and input common mode
+xbias NBIAS VCM VDD VTUNE_F VSS bias
+
+* input network: 2 pF coupling, 20 kohm to VCM (4 MHz high-pass)
+* high_po is about 320 ohm a square: 62 squares
+xcinp INP GP sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcinn INN GN sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xrgp VCM GP VSS sky130_fd_pr__res_high_po w=0.69 l=42
+xrgn VCM GN VSS sky130_fd_pr__res_high_po w=0.69 l=42
+
+* resonators A, B and C; the output is C.X1
+xa AX1P AX1N AX2P AX2N VTUNE_F VTUNE_Q VDD NBIAS VSS resonator
+xb BX1P BX1N BX2P BX2N VTUNE_F VTUNE_Q VDD NBIAS VSS resonator
+xc OUTP OUTN CX2P CX2N VTUNE_F VTUNE_Q VDD NBIAS VSS resonator
+
+* input transconductor, 2 units: passband gain -6.02 dB
+xin1 GP GN AX1P AX1N VTUNE_F VSS gm_unit
+xin2 GP GN AX1P AX1N VTUNE_F VSS gm_unit
+
+* terminations, 2 units each, every inverter tied input to output
+xterma1 AX1P AX1N AX1N AX1P VTUNE_F VSS gm_unit
+xterma2 AX1P AX1N AX1N AX1P VTUNE_F VSS gm_unit
+xtermc1 OUTP OUTN OUTN OUTP VTUNE_F VSS gm_unit
+xtermc2 OUTP OUTN OUTN OUTP VTUNE_F VSS gm_unit
+
+* couplings: 1 unit into B, 2 units out of B
+xab AX1P AX1N BX1P BX1N VTUNE_F VSS gm_unit
+xba1 BX1N BX1P AX1P AX1N VTUNE_F VSS gm_unit
+xba2 BX1N BX1P AX1P AX1N VTUNE_F VSS gm_unit
+xcb OUTP OUTN BX1P BX1N VTUNE_F VSS gm_unit
+xbc1 BX1N BX1P OUTP OUTN VTUNE_F VSS gm_unit
+xbc2 BX1N BX1P OUTP OUTN VTUNE_F VSS gm_unit
+
+* dummy units, inputs on VCM: six unit outputs on every X1
+xdumb1 VCM VCM BX1P BX1N VTUNE_F VSS gm_unit
+xdumb2 VCM VCM BX1P BX1N VTUNE_F VSS gm_unit
+xdumb3 VCM VCM BX1P BX1N VTUNE_F VSS gm_unit
+xdumb4 VCM VCM BX1P BX1N VTUNE_F VSS gm_unit
+xdumc1 VCM VCM OUTP OUTN VTUNE_F VSS gm_unit
+xdumc2 VCM VCM OUTP OUTN VTUNE_F VSS gm_unit
+
+* dishal switches, one per resonator; A's is held off
+xswa AX1P AX1N VSS VDD VSS dishal_switch
+xswb BX1P BX1N SHORT_B VDD VSS dishal_switch
+xswc OUTP OUTN SHORT_C VDD VSS dishal_switch
+
+* detector on A, with its replica
+xdet AX1P AX1N DETP DETN VDD NBIAS VSS rectifier
+
+* gate-load equalisation
+* A and C carry three unit inputs a side and B four: one dummy finger gate on A and C
+xgap AX1P VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgan AX1N VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgcp OUTP VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgcn OUTN VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgapp AX1P VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.40 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xgapn AX1N VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.40 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xgcpp OUTP VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.40 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xgcpn OUTN VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.40 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* dummy detectors on B and C, for the same gate and sense-resistor load
+xdetb BX1P BX1N DUMBP DUMBN VDD NBIAS VSS rectifier
+xdetc OUTP OUTN DUMCP DUMCN VDD NBIAS VSS rectifier
+* 100 fF of driver input on C.X1 outside: the same on A and B
+xloadap AX1P VSS sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xloadan AX1N VSS sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xloadbp BX1P VSS sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xloadbn BX1N VSS sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+* estimated wire loads of the coupling routes
+cwap AX1P VSS 30f
+cwan AX1N VSS 30f
+cwbp BX1P VSS 30f
+cwbn BX1N VSS 30f
+cwcp OUTP VSS 30f
+cwcn OUTN VSS 30f
+.ends ladder_bpf

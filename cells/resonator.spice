@@ -1,0 +1,22 @@
+* gyrator resonator: two nauta integrators in a loop and a mim pair on each node
+
+.subckt resonator X1P X1N X2P X2N VTUNE_F VTUNE_Q VDD NBIAS VSS
+
+* forward integrator, x1 to x2
+xfwd X1P X1N X2P X2N VTUNE_F VTUNE_Q VDD NBIAS VSS nauta_ota
+* return integrator, x2 to x1, inputs crossed for the loop inversion
+xret X2N X2P X1P X1N VTUNE_F VTUNE_Q VDD NBIAS VSS nauta_ota
+
+* floating node capacitors, 3.44 pF halves in antiparallel
+* so both sides carry the same bottom plate
+xc1a X1P X1N sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5
+xc1b X1N X1P sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5
+xc2a X2P X2N sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5
+xc2b X2N X2P sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5
+
+* estimated bottom plate and wire loads
+cw1p X1P VSS 60f
+cw1n X1N VSS 60f
+cw2p X2P VSS 60f
+cw2n X2N VSS 60f
+.ends resonator

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second set of cases was raised against the
+specification and the plan later. Each row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. Figures come from the schematic, in the
+``signoff sim`` or ``signoff run`` runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With 0 dB passband gain the integrators' third-order currents, raised by the resonator Q,
+       give about -26 dBc of IM3 at tt and -22 dBc at ff_cold.
+     - Serious
+     - The input transconductor equals the termination (2 units), for -6.02 dB and half the swing
+       on every node.
+     - filter_im3 at every corner (row im3), filter_tran gain_db at tt (row function_tt), and the
+       cubic term of one integrator at the tuned VTUNE_F in the ota bench.
+   * - R2
+     - Tuning Q on resonator A alone copies A's loss error onto B and C and fails the mismatch rows.
+     - Serious
+     - The Q step tunes VTUNE_Q on the assembled filter's gain at 50 MHz, the average loss of the
+       three resonators.
+     - filter_ac over 20 mismatch samples (rows bw_mismatch, ripple_mismatch,
+       group_delay_mismatch, tune_f_mismatch, tune_q_mismatch). The stand-alone bandwidth of B and
+       C is not printed, because only B and C have test switches.
+   * - R3
+     - Unequal unit outputs on the X1 nodes (6, 2 and 4) over-compensate B and under-terminate C.
+     - Serious
+     - Dummy units with inputs on VCM bring every X1 to six unit outputs. Gate loads, the detector
+       and the 100 fF output load are copied onto the other X1 nodes.
+     - unit bench (go_us) and filter_ac ripple_db and gain_db at every corner.
+   * - R4
+     - The search can walk VTUNE_Q into the common-mode latch, and a metastable balanced operating
+       point hides it.
+     - Serious
+     - The Q inverters are now only half of the node's common-mode conductance (see case 1 below).
+       Every operating point of every bench starts from a latched common mode (nodesets), so a
+       latch is found. Every trial checks the node common modes against VCM.
+     - pin_grid at every corner: both pins stepped over 1.30 to 1.98 V (rows pin_square_latch and
+       pin_square_wells), and the power-up of filter_tran with VTUNE_Q held at zero for the first
+       100 ns (row startup).
+   * - R5
+     - The AC magnitude cannot see the sign of the loss, so a mirror network passes every AC row.
+     - Serious
+     - The search counts a negative group delay as too little loss, and fails a final setting
+       whose group delay is not positive, for A alone and for the filter.
+     - gd_ns in filter_ac at every corner and under mismatch (rows group_delay and
+       group_delay_mismatch). The planted fault of a cross-wired termination is not built yet.
+   * - R6
+     - The bottom of the VTUNE_F range has no margin at fs_hot.
+     - Serious
+     - Superseded: with one-finger inverters the tuning range did not cover the corners at all, and
+       the finger was widened (note "Finger width and the tuning range"). The lowest tuned VTUNE_F is now at
+       ff_cold.
+     - vtune_f of filter_ac and of the resonator bench at every corner (rows tune_f and
+       resonator_tune_f).
+   * - R7
+     - A narrow unit has other corner shifts than the wide integrator devices.
+     - Serious
+     - Every inverter is the same one-finger cell, and an integrator is 20 of them.
+     - unit bench, gm_ratio at every corner (row unit_ratio).
+   * - R8
+     - A dead or reversed detector can still put its maximum near 50 MHz.
+     - Serious
+     - The readout fails unless the largest level lies inside the sweep, the curvature is
+       negative, both end levels are at least 2 dB down and the peak level exceeds 2 mV. The level
+       with no tone is subtracted first.
+     - test_mode at every corner (rows test_peak, test_peak_level and test_edge), and the
+       measurement's tests with flat, reversed and dead detectors. Planted detector faults are not
+       built yet.
+   * - R9
+     - A model fed a tuned frequency agrees with the transistors by construction.
+     - Serious
+     - The model takes block parameters at the search's pin voltages, never a frequency.
+     - Not built yet: the model and its bench are in the pending list.
+   * - R10
+     - The Hughes capacitor is in depletion and spreads about 16% over corners.
+     - Minor
+     - Sized from the kit's C-V at its bias. With native followers the gate sits near the well.
+     - ota bench at every corner: phase_mrad (row integrator_phase) and cff_residue_ff.
+   * - R11
+     - sf and fs are skewed the other way in the lvt models, and follower headroom is worst at
+       ff_cold.
+     - Minor
+     - The corner table names what each corner stresses. Followers are native devices
+       (note "Follower headroom").
+     - sink_vds_min_v in filter_im3 at every corner (row sink_headroom).
+   * - R12
+     - The noisiest corner is fs_hot, not ss_hot.
+     - Minor
+     - The noise budget is held at fs_hot.
+     - filter_noise at every corner (row noise).
+   * - 1
+     - VTUNE_Q scales self and cross common-mode inverters together, so it barely moves the node
+       loss, and the gain spread over corners cannot be tuned out.
+     - Serious
+     - Self wider than cross on VTUNE_Q, and fixed cross-coupled inverters on VTUNE_F for the
+       negative conductance (note "Q tuning authority"). The Q window is -0.20 to +0.20 V.
+     - vtune_q of filter_ac at every corner, and ripple and bandwidth at every corner.
+   * - 2
+     - A bench or mismatch sample can pass with its tuning outside the pins' range.
+     - Serious
+     - The tuning voltages of the resonator bench and of every mismatch sample have rows of their
+       own on the pin's range.
+     - rows resonator_tune_f, resonator_tune_q, tune_f_mismatch and tune_q_mismatch.
+   * - 3
+     - Pin settings that the port table allows (VTUNE_Q low with VTUNE_F high, or VTUNE_F ramped
+       first) latch the common mode and forward-bias the Q inverters' drains.
+     - Serious
+     - Half of the common-mode conductance is on VTUNE_F, so no pin rule is needed if the square
+       of both pins is latch-free.
+     - pin_grid at every corner (rows pin_square_latch and pin_square_wells), and filter_tran's
+       staged power-up.
