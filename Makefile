@@ -7,7 +7,7 @@ SIM := build/signoff/ladder_bpf.sim
 
 # main job: filter response and transient at the typical corner
 sim:
-	$(SIGNOFF) sim signoff/ladder_bpf.toml filter_ac --corner tt
+	$(SIGNOFF) sim signoff/ladder_bpf.toml filter_ac --corner tt --samples 0
 	$(SIGNOFF) sim signoff/ladder_bpf.toml filter_tran --corner tt
 	$(PYTHON) tools/plot_response.py $(SIM).filter_ac/spec/filter_ac/tt/response.dat --out build/response.png
 

@@ -20,7 +20,8 @@ reason for none, and the test or run that covers it. Figures come from the schem
        give about -26 dBc of IM3 at tt and -22 dBc at ff_cold.
      - Serious
      - The input transconductor equals the termination (2 units), for -6.02 dB and half the swing
-       on every node.
+       on every node. The row is still missed at every corner run so far (note "Two-tone
+       intermodulation"), and stays in the pending list.
      - filter_im3 at every corner (row im3), filter_tran gain_db at tt (row function_tt), and the
        cubic term of one integrator at the tuned VTUNE_F in the ota bench.
    * - R2

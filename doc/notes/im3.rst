@@ -4,8 +4,9 @@ Two-tone intermodulation
 Failure
 -------
 filter_im3 at tt gives -29.9 dBc for the specification's tones (100 mV peak differential each at
-49.5 and 50.5 MHz), against a limit of -32 dBc. The first run, with the input bias resistors too
-low, gave -31.2 dBc at 0.8 dB less swing. The plan estimated -38 dBc at tt.
+49.5 and 50.5 MHz), against a limit of -32 dBc, and -22.0 dBc at ff_cold (``signoff sim``,
+schematic). The first run at tt, with the input bias resistors too low, gave -31.2 dBc at 0.8 dB
+less swing. The plan estimated -38 dBc at tt and -34 dBc at ff_cold.
 
 Cause
 -----
@@ -47,6 +48,13 @@ A DC fit of one finger at its trip point shows the same trend at 0.35 um with a 
 (-1.0 /V2 per side at 1.40 um, -0.45 /V2 at 2.80 um at tt), but only 1.4 dB of improvement at
 ff_cold (-1.05 to -0.89 /V2) and about 37% more current, which the 24 mW limit does not allow
 (22.6 mW at tt now).
+
+The DC fit gives nearly the same cubic term per finger at ff_cold (-1.05 /V2 per side at
+1.33 V) as at tt (-1.0 /V2 at 1.55 V), yet the filter is 8 dB worse there. A second mechanism
+dominates at ff_cold, and it was not identified in this work. The common-mode path of the
+pseudo-differential integrators (second-order products at 1 MHz moving the bias of every
+inverter) is the first suspect, and a two-tone run of one integrator with its loads at ff_cold
+is the run that would separate the two.
 
 Status
 ------
