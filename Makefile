@@ -9,7 +9,7 @@ SIM := build/signoff/ladder_bpf.sim
 sim:
 	$(SIGNOFF) sim signoff/ladder_bpf.toml filter_ac --corner tt --samples 0
 	$(SIGNOFF) sim signoff/ladder_bpf.toml filter_tran --corner tt
-	$(PYTHON) tools/plot_response.py $(SIM).filter_ac/spec/filter_ac/tt/response.dat --out build/response.png
+	PYTHONPATH=. $(PYTHON) tools/plot_response.py $(SIM).filter_ac/spec/filter_ac/tt/response.dat --out build/response.png
 
 check: test signoff pending
 
