@@ -127,5 +127,5 @@ benches against the locked limits in signoff/ladder_bpf.limits.toml. Its last li
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which is not a sign-off.
 
-Python 3 with numpy, scipy, matplotlib and pytest runs the measurement scripts (measure/) and the
+Python 3 with numpy, matplotlib and pytest runs the measurement scripts (measure/) and the
 plots. ngspice 45 and the sky130A PDK under PDK_ROOT run the benches.
