@@ -17,7 +17,6 @@ destroy all
 set vf = 1.60
 set dq = 0
 set tune_failed = 0
-set worst_cm = 0
 
 repeat 2
   * step 1: resonator A alone, VTUNE_F for the peak at 50 MHz
