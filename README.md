@@ -109,7 +109,7 @@ Project rows of the same run:
 The tuning search found VTUNE_F from 1.334 V (ff_cold) to 1.889 V (ss_hot) and VTUNE_Q from
 1.374 V (ff_cold) to 1.907 V (ss_hot); at tt they are 1.551 V and 1.589 V. The verdict of that run
 is SIGNOFF OPEN: everything that fails stands in signoff/pending, so the filter is not signed off.
-The run took 29 minutes on 8 cores.
+The run took 23 to 29 minutes on 8 cores (two runs of the same figures).
 
 ## Use
 
