@@ -1,12 +1,14 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/ladder_bpf.sim
+GDS := build/gds/resonator.gds
 
-.PHONY: sim check test signoff pending clean
+.PHONY: sim check test signoff pending gds layout_png clean
 
 # main job: filter response and transient at the typical corner
-sim:
+sim: $(GDS)
 	$(SIGNOFF) sim signoff/ladder_bpf.toml filter_ac --corner tt --samples 0
 	$(SIGNOFF) sim signoff/ladder_bpf.toml filter_tran --corner tt
 	PYTHONPATH=. $(PYTHON) tools/plot_response.py $(SIM).filter_ac/spec/filter_ac/tt/response.dat --out build/response.png
@@ -16,8 +18,19 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(GDS)
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# resonator layout, and its picture for the documents
+gds: $(GDS)
+
+$(GDS): layout/resonator.py layout/nauta_ota.py
+	$(LAYOUT_PYTHON) layout/resonator.py --out $@
+
+layout_png: doc/resonator_layout.png
+
+doc/resonator_layout.png: $(GDS) tools/layout_png.py
+	$(LAYOUT_PYTHON) tools/layout_png.py $(GDS) --out $@
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -127,11 +127,4 @@ xsinkn FOLN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 p
 xccn FOLN OUTN FOLN FOLN sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xccp FOLP OUTP FOLP FOLP sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* estimated wire loads
-cwoutp OUTP VSS 20f
-cwoutn OUTN VSS 20f
-cwinp INP VSS 10f
-cwinn INN VSS 10f
-cwfolp FOLP VSS 5f
-cwfoln FOLN VSS 5f
 .ends nauta_ota

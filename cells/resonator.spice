@@ -13,10 +13,4 @@ xc1a X1P X1N sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5
 xc1b X1N X1P sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5
 xc2a X2P X2N sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5
 xc2b X2N X2P sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5
-
-* estimated bottom plate and wire loads
-cw1p X1P VSS 60f
-cw1n X1N VSS 60f
-cw2p X2P VSS 60f
-cw2n X2N VSS 60f
 .ends resonator

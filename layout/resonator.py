@@ -1,0 +1,212 @@
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import nauta_ota  # noqa: E402
+
+# node capacitor halves, capm side in um
+MIM_SIDE = 41.5
+
+LAYERS = {
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "capm": (89, 44), "met3_label": (70, 5), "met3_pin": (70, 16), "met5_label": (72, 5), "met5_pin": (72, 16),
+}
+PIN_LAYERS = [(69, 5, 69, 20), (70, 5, 70, 20)]
+
+SUPPLIES = ["VTUNE_F", "VTUNE_Q", "VDD", "NBIAS", "VSS"]
+
+# where each node meets the integrators: its strap crosses one bus, a stub reaches the other.
+# The return integrator takes X2 crossed, which is the loop's inversion.
+STRAP_TAPS = {"X1P": ("fwd", "INP"), "X1N": ("fwd", "INN"), "X2P": ("ret", "INN"), "X2N": ("ret", "INP")}
+STUB_TAPS = {"X1P": ("ret", "OUTP"), "X1N": ("ret", "OUTN"), "X2P": ("fwd", "OUTP"), "X2N": ("fwd", "OUTN")}
+
+# met5 tracks, from the signal axis of the integrators
+TRACKS = {"X1P": -5.1, "X2P": -1.7, "X2N": 1.7, "X1N": 5.1}
+
+OTA_GAP = 2.0
+PLATE_SURROUND = 0.2
+TOP_INSET = 0.2
+CAP_VIA_MARGIN = 0.4
+CAP_VIA_PITCH = 1.5
+TAB_LENGTH = 2.5
+TAB_WIDTH = 2.6
+STRAP_WIDTH = 2.0
+STRAP_OFFSET = 8.0
+STUB_OFFSET = 12.0
+STUB_PITCH = 2.5
+STUB_WIDTH = 1.2
+TRACK_WIDTH = 1.6
+CAP_CLEARANCE = 3.3
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def snap_even(value):
+    """A centre on a 10 nm grid, so that symmetric shapes around it stay on the 5 nm grid."""
+    return round(round(value / (2 * GRID)) * 2 * GRID, 3)
+
+
+class Pen:
+    def __init__(self, cell):
+        self.cell = cell
+        layout = cell.layout()
+        self.layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.layer[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+    def text(self, layer, name, x, y):
+        self.cell.shapes(self.layer[layer]).insert(db.DText(name, db.DTrans(snap(x), snap(y))))
+
+    def via3_array(self, x1, y1, x2, y2, pitch):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        columns = int((x2 - x1 - 0.2) / pitch + 1e-6) + 1
+        rows = int((y2 - y1 - 0.2) / pitch + 1e-6) + 1
+        left = (x1 + x2) / 2 - ((columns - 1) * pitch + 0.2) / 2
+        bottom = (y1 + y2) / 2 - ((rows - 1) * pitch + 0.2) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x, y = snap(left + i * pitch), snap(bottom + j * pitch)
+                self.box("via3", x, y, x + 0.2, y + 0.2)
+
+    def via4(self, x, y):
+        self.box("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+        self.box("met4", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
+
+    def bus_tap(self, x, y):
+        """Two via3 side by side on a 0.4 um met3 bus."""
+        for dx in (-0.2, 0.2):
+            self.box("via3", x + dx - 0.1, y - 0.1, x + dx + 0.1, y + 0.1)
+
+
+def pins(cell):
+    """{name: DBox} of every labelled port, the metal shape under its label."""
+    layout = cell.layout()
+    found = {}
+    for text_layer, text_type, metal_layer, metal_type in PIN_LAYERS:
+        texts, metal = layout.find_layer(text_layer, text_type), layout.find_layer(metal_layer, metal_type)
+        if texts is None or metal is None:
+            continue
+        shapes = [shape.dbbox() for shape in cell.shapes(metal).each()]
+        for shape in cell.shapes(texts).each():
+            if shape.is_text():
+                point = db.DPoint(shape.dtext.x, shape.dtext.y)
+                found[shape.text_string] = next(box for box in shapes if box.contains(point))
+    return found
+
+
+def draw_half(pen, cx, y1):
+    """One cap_mim_m3_1: met3 bottom plate, capm, via3 array and met4 top plate."""
+    x1, x2, y2 = cx - MIM_SIDE / 2, cx + MIM_SIDE / 2, y1 + MIM_SIDE
+    pen.box("capm", x1, y1, x2, y2)
+    pen.box("met3", x1 - PLATE_SURROUND, y1 - PLATE_SURROUND, x2 + PLATE_SURROUND, y2 + PLATE_SURROUND)
+    pen.box("met4", x1 + TOP_INSET, y1 + TOP_INSET, x2 - TOP_INSET, y2 - TOP_INSET)
+    margin = CAP_VIA_MARGIN
+    pen.via3_array(x1 + margin, y1 + margin, x2 - margin, y2 - margin, CAP_VIA_PITCH)
+
+
+def draw_pair(pen, cx, upper, lower, p_x, n_x):
+    """Antiparallel halves above and below the integrators.
+
+    The upper half has its top plate on P and the lower one on N. Each node's strap runs from
+    its top plate across the integrators to a tab of the other half's bottom plate, so both
+    nodes carry one bottom plate and one strap of the same length."""
+    draw_half(pen, cx, upper)
+    draw_half(pen, cx, lower - MIM_SIDE)
+    for x, start, tab_edge, sign in ((p_x, upper + 1.0, lower, 1), (n_x, lower - 1.0, upper, -1)):
+        tab_end = tab_edge + sign * TAB_LENGTH
+        pen.box("met3", x - TAB_WIDTH / 2, tab_edge, x + TAB_WIDTH / 2, tab_end)
+        pen.via3_array(x - STRAP_WIDTH / 2 + 0.1, tab_edge + sign * 0.7, x + STRAP_WIDTH / 2 - 0.1, tab_end - sign * 0.15, 0.4)
+        pen.box("met4", x - STRAP_WIDTH / 2, start, x + STRAP_WIDTH / 2, tab_edge + sign * 0.55)
+
+
+def draw(layout):
+    top = layout.create_cell("resonator")
+    pen = Pen(top)
+    ota = nauta_ota.draw(layout)
+    ports = pins(ota)
+    box = ota.dbbox()
+    width = box.right
+
+    # integrators, mirror images side by side
+    fwd = db.DCplxTrans(1, 0, False, 0, 0)
+    ret = db.DCplxTrans(1, 180, True, 2 * width + OTA_GAP, 0)
+    for trans in (fwd, ret):
+        top.insert(db.DCellInstArray(ota.cell_index(), trans))
+    place = {"fwd": fwd, "ret": ret}
+    bus = {(side, name): trans * pin for side, trans in place.items() for name, pin in ports.items()}
+    centre = {"fwd": snap_even(width / 2), "ret": snap_even(1.5 * width + OTA_GAP)}
+    total = 2 * width + OTA_GAP
+
+    # supply buses joined across the gap, ports at the left edge
+    for name in SUPPLIES:
+        left, right = bus["fwd", name], bus["ret", name]
+        pen.box("met3", left.right - 0.5, left.bottom, right.left + 0.5, left.top)
+        pin = ports[name]
+        pen.box("met3_pin", pin.left, pin.bottom, pin.left + 1.0, pin.top)
+        pen.text("met3_label", name, pin.left + 0.5, pin.center().y)
+
+    # node capacitor pairs: X1 over the forward integrator, X2 mirrored over the return one
+    axis = snap_even((ports["OUTP"].center().y + ports["OUTN"].center().y) / 2)
+    upper = snap(box.top + CAP_CLEARANCE)
+    lower = snap(box.bottom - CAP_CLEARANCE)
+    straps = {
+        "X1P": centre["fwd"] - STRAP_OFFSET, "X1N": centre["fwd"] + STRAP_OFFSET,
+        "X2P": centre["ret"] + STRAP_OFFSET, "X2N": centre["ret"] - STRAP_OFFSET,
+    }
+    draw_pair(pen, centre["fwd"], upper, lower, straps["X1P"], straps["X1N"])
+    draw_pair(pen, centre["ret"], upper, lower, straps["X2P"], straps["X2N"])
+
+    # stubs from each node's track down to the output bus of the other integrator
+    stubs = {
+        "X2P": centre["fwd"] + STUB_OFFSET, "X2N": centre["fwd"] + STUB_OFFSET + STUB_PITCH,
+        "X1P": centre["ret"] - STUB_OFFSET, "X1N": centre["ret"] - STUB_OFFSET - STUB_PITCH,
+    }
+    for name, x in straps.items():
+        side, target = STRAP_TAPS[name]
+        pen.bus_tap(x, bus[side, target].center().y)
+        pen.via4(x, axis + TRACKS[name])
+    for name, x in stubs.items():
+        side, target = STUB_TAPS[name]
+        y_bus, y_track = bus[side, target].center().y, axis + TRACKS[name]
+        pen.bus_tap(x, y_bus)
+        pen.via4(x, y_track)
+        reach = 0.25 if y_bus > y_track else -0.25
+        pen.box("met4", x - STUB_WIDTH / 2, y_track, x + STUB_WIDTH / 2, y_bus + reach)
+
+    # met5 tracks: X1 from the left edge, X2 from the right, each pair to its farthest stub
+    half_track = TRACK_WIDTH / 2
+    x1_end = max(stubs["X1P"], stubs["X1N"]) + 1.0
+    x2_end = min(stubs["X2P"], stubs["X2N"]) - 1.0
+    for name in TRACKS:
+        y = axis + TRACKS[name]
+        x1, x2 = (0, x1_end) if name.startswith("X1") else (x2_end, total)
+        pen.box("met5", x1, y - half_track, x2, y + half_track)
+        edge = x1 if name.startswith("X1") else x2 - 1.0
+        pen.box("met5_pin", edge, y - half_track, edge + 1.0, y + half_track)
+        pen.text("met5_label", name, edge + 0.5, y)
+    return top
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the resonator and write its GDS.")
+    parser.add_argument("--out", default="build/gds/resonator.gds")
+    args = parser.parse_args()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout)
+    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
+    layout.write(args.out)
+
+
+if __name__ == "__main__":
+    main()
