@@ -31,6 +31,7 @@ def main():
         shown.next()
 
     view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.zoom_fit()
     view.save_image(args.out, args.width, args.height)
 
