@@ -27,6 +27,28 @@ Every inverter is the one-finger `finger` cell (nfet_01v8_lvt 0.84 um, pfet_01v8
 L = 0.35 um), so every coupling and termination ratio is a finger count. An integrator is
 20 fingers a side, a unit one finger a side.
 
+## Layout
+
+The resonator is drawn by layout/resonator.py (klayout.db): the two integrators as mirror images side
+by side, and each node's MIM pair (two 40.4 x 40.4 um cap_mim_m3_1 halves in antiparallel) above and
+below its integrator. The cell is 140.25 x 102.89 um. The integrator cell comes from
+layout/nauta_ota.py. Every filter bench simulates the resonator as Magic extracts it from this
+layout, with capacitance only. The note "Resonator layout" gives the floorplan, the extracted node
+capacitance and the tuning.
+
+![resonator layout](doc/resonator_layout.png)
+
+signoff/resonator.toml judges the drawn resonator on its own. `signoff run signoff/resonator.toml`
+gave SIGNOFF PASS:
+
+| check | result |
+|---|---|
+| drc | no violation in the kit's KLayout deck or Magic's full rules |
+| lvs | match with cells/resonator.spice, nauta_ota.spice and finger.spice |
+| pex | 1285 fF of wiring capacitance |
+| tune_f_alone | VTUNE_F 1.337 V (ff_cold) to 1.882 V (ss_hot), limit 1.30 to 1.98 V (extracted) |
+| faults | the uncrossed return integrator (tests/faults/uncrossed_return.patch) fails LVS |
+
 ## Ports
 
 | pin | direction | range | function |
@@ -59,7 +81,10 @@ benches/tune.inc, included by every filter bench.
 Figures from the CI run (`.ci/run` from a fresh clone, which runs `signoff run
 signoff/ladder_bpf.toml`) on the schematic at the five corners of the locked limits (tt, ss_hot,
 ff_cold, sf_cold, fs_hot) and over 20 mismatch samples at tt, each after its own tuning search.
-The resonator is not drawn yet, so resonator_f0 is judged on the schematic.
+These runs predate the drawn resonator: it was simulated as its schematic with estimated wire
+loads. Every bench now simulates the extracted resonator. At tt that gives resonator_f0 49.998 MHz,
+fc 49.986 MHz, bw 4.941 MHz, ripple 0.00 dB and VTUNE_F 1.551 V (`signoff sim`, extracted); the
+other corners have not been rerun.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -118,7 +143,10 @@ Two commands do all the work on a fresh machine:
 | command | what it does |
 |---|---|
 | `make sim` | the main job: filter_ac and filter_tran at the typical corner through `signoff sim`, and the response as build/response.png |
-| `make check` | the project's tests, `signoff run` on every configuration in signoff/, then the open items of signoff/pending |
+| `make check` | the project's tests, the resonator's GDS, `signoff run` on every configuration in signoff/, then the open items of signoff/pending |
+
+`make gds` writes build/gds/resonator.gds alone, and `make layout_png` redraws doc/resonator_layout.png
+from it. `make sim` and `make check` build the GDS first.
 
 `.ci/run` installs what these use and calls `make check`.
 
@@ -128,4 +156,7 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 signoff/pending, which is not a sign-off.
 
 Python 3 with numpy, matplotlib and pytest runs the measurement scripts (measure/) and the
-plots. ngspice 45 and the sky130A PDK under PDK_ROOT run the benches.
+plots. The layout scripts need KLayout's Python module (klayout.db, and klayout.lay for the
+picture). The Makefile runs them with $LAYOUT_PYTHON, which defaults to $PYTHON_EXE where that is
+set and to python3 otherwise. `.ci/run` uses $PYTHON_EXE when it imports klayout, and else installs
+the klayout package with pip. ngspice 45 and the sky130A PDK under PDK_ROOT run the benches.
