@@ -100,8 +100,18 @@ def pins(cell):
         for shape in cell.shapes(texts).each():
             if shape.is_text():
                 point = db.DPoint(shape.dtext.x, shape.dtext.y)
-                found[shape.text_string] = next(box for box in shapes if box.contains(point))
+                under = [box for box in shapes if box.contains(point)]
+                if not under:
+                    raise ValueError(f"the label {shape.text_string} of {cell.name} lies on no metal")
+                found[shape.text_string] = under[0]
     return found
+
+
+def on_bus(bus, x):
+    """The y of a via3 tap at x on a met3 bus, which must reach past the tap."""
+    if not (bus.left + 0.5 <= x <= bus.right - 0.5 and bus.height() >= 0.38):
+        raise ValueError(f"no room for a via3 tap at x = {x} on the bus {bus}")
+    return bus.center().y
 
 
 def draw_half(pen, cx, y1):
@@ -173,11 +183,11 @@ def draw(layout):
     }
     for name, x in straps.items():
         side, target = STRAP_TAPS[name]
-        pen.bus_tap(x, bus[side, target].center().y)
+        pen.bus_tap(x, on_bus(bus[side, target], x))
         pen.via4(x, axis + TRACKS[name])
     for name, x in stubs.items():
         side, target = STUB_TAPS[name]
-        y_bus, y_track = bus[side, target].center().y, axis + TRACKS[name]
+        y_bus, y_track = on_bus(bus[side, target], x), axis + TRACKS[name]
         pen.bus_tap(x, y_bus)
         pen.via4(x, y_track)
         reach = 0.25 if y_bus > y_track else -0.25
