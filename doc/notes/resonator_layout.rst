@@ -126,7 +126,10 @@ signoff/ladder_bpf.toml resonator --corner tt`` and ``filter_ac --corner tt --sa
    * - filter_ac.gd_ns
      - 128.5 ns
 
-The other corners of ladder_bpf.toml have not been run with the extracted resonator yet.
+filter_ac at ss_hot and ff_cold (``signoff sim``, extracted) tuned VTUNE_F to 1.882 and 1.337 V and
+VTUNE_Q to 1.900 and 1.377 V, within 7 mV of the schematic's CI run. filter_im3 at tt gave
+-29.9 dBc and a sink headroom of 0.80 V, read on the flat follower nets. The other benches and
+corners of ladder_bpf.toml have not been run with the extracted resonator yet.
 
 Checks
 ------

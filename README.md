@@ -83,8 +83,9 @@ signoff/ladder_bpf.toml`) on the schematic at the five corners of the locked lim
 ff_cold, sf_cold, fs_hot) and over 20 mismatch samples at tt, each after its own tuning search.
 These runs predate the drawn resonator: it was simulated as its schematic with estimated wire
 loads. Every bench now simulates the extracted resonator. At tt that gives resonator_f0 49.998 MHz,
-fc 49.986 MHz, bw 4.941 MHz, ripple 0.00 dB and VTUNE_F 1.551 V (`signoff sim`, extracted); the
-other corners have not been rerun.
+fc 49.986 MHz, bw 4.941 MHz, ripple 0.00 dB, VTUNE_F 1.551 V and IM3 -29.9 dBc (`signoff sim`,
+extracted), and filter_ac tunes VTUNE_Q to 1.900 V at ss_hot and 1.377 V at ff_cold. The whole run
+has not been repeated.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
