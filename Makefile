@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/ladder_bpf.sim
 GDS := build/gds/resonator.gds
 
-.PHONY: sim check test signoff pending gds layout_png clean
+.PHONY: sim check test signoff pending gds layout_png im3-breakdown crossings clean
 
 # main job: filter response and transient at the typical corner
 sim: $(GDS)
@@ -35,6 +35,17 @@ doc/resonator_layout.png: $(GDS) tools/layout_png.py
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# two-tone breakdown of one integrator, outside the sign-off loop
+im3-breakdown: $(GDS)
+	$(SIGNOFF) sim records/im3_breakdown.toml ota_im3 --corner tt,ff_cold,fs_hot -j 3 --out build/im3_breakdown
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold,ff_hot,ss_hot_lowpass,ff_cold_highpass
+
+crossings: $(GDS)
+	$(SIGNOFF) sim crossings/crossings.toml filter_ac resonator ota unit switch pin_grid test_mode \
+	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
 clean:
 	rm -rf build

@@ -6,13 +6,18 @@ from measure.data import fail, read, show
 from measure.tones import floor, tone
 
 
-def im3(t, v, f1, f2, start, stop):
-    """Worse third-order product in dBc of the weaker fundamental, and that fundamental."""
+def levels(t, v, f1, f2, start, stop):
+    """Weaker fundamental and worse third-order product of v, as peak amplitudes."""
     if not 0 < f1 < f2 < 2 * f1:
         raise ValueError(f"tones {f1 / 1e6:g} and {f2 / 1e6:g} MHz need 0 < f1 < f2 < 2 f1")
     fundamentals = [abs(tone(t, v, freq, start, stop)) for freq in (f1, f2)]
     products = [abs(tone(t, v, freq, start, stop)) for freq in (2 * f1 - f2, 2 * f2 - f1)]
-    weaker, worse = min(fundamentals), max(products)
+    return min(fundamentals), max(products)
+
+
+def im3(t, v, f1, f2, start, stop):
+    """Worse third-order product in dBc of the weaker fundamental, and that fundamental."""
+    weaker, worse = levels(t, v, f1, f2, start, stop)
     if min(weaker, worse) <= floor(v):
         raise ValueError(f"a fundamental ({weaker:g}) or the products ({worse:g}) are below the data resolution")
     return 20 * np.log10(worse / weaker), weaker

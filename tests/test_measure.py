@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import im3, peak, ringdown, tran
+from measure import im3, im3_parts, peak, ringdown, tran
 from measure.data import read
 from measure.tones import mean, tone
 
@@ -164,6 +164,39 @@ def test_im3_refuses_products_below_resolution(tmp_path, capsys):
     path = write(tmp_path / "im3.txt", **two_tone(0.05, 0.04, 0.0, 0.0))
     failed, figures, err = run(im3, [path, *IM3_ARGS], capsys)
     assert failed and not figures and "resolution" in err
+
+
+# products against another current's fundamental
+
+def parts(step=0.2e-9):
+    t = np.arange(round(2.2e-6 / step) + 1) * step
+    reference = 3e-3 + cosine(t, 2e-3, 49.5e6, 0.2) + cosine(t, 2.5e-3, 50.5e6) + cosine(t, 2e-5, 51.5e6)
+    node = (-1e-4 + cosine(t, 5e-4, 49.5e6) + cosine(t, 4e-4, 50.5e6, 1.0)
+            + cosine(t, 1e-5, 48.5e6, 0.5) + cosine(t, 4e-6, 51.5e6) + cosine(t, 3e-4, 100e6))
+    common = 0.7 + cosine(t, 0.004, 1e6, 0.3) + cosine(t, 0.002, 100e6)
+    return {"time": t, "reference": reference, "node": node, "common": common}
+
+
+PARTS_ARGS = ["--start", 0.2e-6, "--stop", 2.2e-6, "--f1", 49.5e6, "--f2", 50.5e6]
+
+
+def test_im3_parts(tmp_path, capsys):
+    path = write(tmp_path / "parts.txt", **parts())
+    argv = [path, *PARTS_ARGS, "--part", "node", "node", "reference", "--part", "own", "reference", "reference",
+            "--level", "cm", "common", 1e6]
+    failed, figures, _ = run(im3_parts, argv, capsys)
+    assert not failed
+    assert figures["node_dbc"] == pytest.approx(db(1e-5 / 2e-3), abs=0.01)
+    assert figures["own_dbc"] == pytest.approx(db(2e-5 / 2e-3), abs=0.01)
+    assert figures["cm_mv"] == pytest.approx(4, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", [["--part", "node", "node", "missing"], ["--stop", 2.1e-6],
+                                    ["--level", "cm", "common", 1.25e6]])
+def test_im3_parts_refuses(tmp_path, capsys, change):
+    path = write(tmp_path / "parts.txt", **parts())
+    failed, figures, err = run(im3_parts, [path, *PARTS_ARGS, "--part", "node", "node", "reference", *change], capsys)
+    assert failed and not figures and "im3_parts:" in err
 
 
 # tran gains
@@ -351,6 +384,8 @@ def test_ringdown_refuses(tmp_path, capsys):
 def valid_case(module):
     if module is im3:
         return two_tone(0.05, 0.04, 1e-3, 4e-4), IM3_ARGS, "vout"
+    if module is im3_parts:
+        return parts(), [*PARTS_ARGS, "--part", "node", "node", "reference"], "node"
     if module is tran:
         return three_tones(-45.22, -39.92), ["--in", "vin", "--out", "vout", *TONES, "--ac-gain-db", -6], "vout"
     if module is peak:
@@ -365,7 +400,7 @@ def garble(path, row, text):
     path.write_text("\n".join(lines) + "\n")
 
 
-@pytest.mark.parametrize("module", [im3, tran, peak, ringdown], ids=lambda module: module.__name__)
+@pytest.mark.parametrize("module", [im3, im3_parts, tran, peak, ringdown], ids=lambda module: module.__name__)
 @pytest.mark.parametrize("damage", ["missing", "empty", "word", "short", "column"])
 def test_bad_input(tmp_path, capsys, module, damage):
     columns, argv, measured = valid_case(module)
