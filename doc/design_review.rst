@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second set of cases was raised against the
-specification and the plan later. Each row gives the failing case, its severity, the fix or the
+The plan was reviewed before design work, a second set of cases was raised against the
+specification and the plan later, and the first circuit was reviewed as netlists and runs (cases
+R13 to R16). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Figures come from the schematic, in the
 ``signoff sim`` or ``signoff run`` runs named in the last column.
 
@@ -54,7 +55,9 @@ reason for none, and the test or run that covers it. Figures come from the schem
      - The search counts a negative group delay as too little loss, and fails a final setting
        whose group delay is not positive, for A alone and for the filter.
      - gd_ns in filter_ac at every corner and under mismatch (rows group_delay and
-       group_delay_mismatch). The planted fault of a cross-wired termination is not built yet.
+       group_delay_mismatch). A planted cross-wired termination unit is not caught by these rows,
+       because the Q search restores the average loss (case 4 below), and row resonator_q catches
+       it.
    * - R6
      - The bottom of the VTUNE_F range has no margin at fs_hot.
      - Serious
@@ -120,3 +123,38 @@ reason for none, and the test or run that covers it. Figures come from the schem
        of both pins is latch-free.
      - pin_grid at every corner (rows pin_square_latch and pin_square_wells), and filter_tran's
        staged power-up.
+   * - R13
+     - VTUNE_Q sits 2 mV inside its range at ff, 85 C and 1.62 V with low passives, and VTUNE_F
+       34 mV above the bottom at ff_cold.
+     - Serious
+     - The fixed cross pair is 14 fingers and a half-width trim finger per side, and the MIM halves
+       are 41.1 um (note "Tuning margin"). Both pins keep 50 mV at the five corners. The crossing
+       itself stays below 1.35 V on VTUNE_Q, which would need about twice the Q fingers.
+     - rows tune_f_margin and tune_q_margin on filter_ac at every corner, and ``make crossings``
+       (record "Crossings").
+   * - R14
+     - The integrator's static cubic is not the main source of the two-tone products.
+     - Serious
+     - None within sizes. The ota_im3 testbench splits one integrator's products: the common-mode
+       path leads at ff_cold, the node's own conductance at fs_hot. Two finger ratios gained up to
+       4.9 dB but widened the tuning spread past the margins of R13, so the first finger is kept
+       and the row stays pending (note "Two-tone intermodulation").
+     - ``make im3-breakdown`` at tt, ff_cold and fs_hot, and filter_im3 at every corner (row im3).
+   * - R15
+     - unit_ratio is 20.000 at every corner by construction, so the row cannot fail there.
+     - Minor
+     - The row is kept, and the same limit is held under mismatch.
+     - row unit_ratio_mismatch, the unit bench over 20 samples at tt.
+   * - R16
+     - Power at ss_hot is about twice the 22.6 mW of tt, because the slow corner tunes VTUNE_F high.
+     - Minor
+     - No fix, since the specification sets power at typical. filter_tran's p_mw at every corner is
+       recorded in the README as a figure for the supply design.
+     - filter_tran at every corner, as printed by the CI run.
+   * - 4
+     - A termination unit wired as a cross-coupled pair passes every filter_ac row, because the Q
+       search raises VTUNE_Q and restores the average loss of the three resonators.
+     - Serious
+     - Resonator A's own Q in test mode, after the whole filter's tuning, is held to 8.5 to 11.5
+       (9.9 to 10.2 at the corners and crossings on the schematic, 29.5 with the fault at tt).
+     - row resonator_q, and the planted fault tests/faults/cross_termination.patch.
