@@ -30,8 +30,8 @@ L = 0.35 um), so every coupling and termination ratio is a finger count. An inte
 ## Layout
 
 The resonator is drawn by layout/resonator.py (klayout.db): the two integrators as mirror images side
-by side, and each node's MIM pair (two 40.4 x 40.4 um cap_mim_m3_1 halves in antiparallel) above and
-below its integrator. The cell is 140.25 x 102.89 um. The integrator cell comes from
+by side, and each node's MIM pair (two 41.1 x 41.1 um cap_mim_m3_1 halves in antiparallel) above and
+below its integrator. The cell is 142.73 x 104.29 um. The integrator cell comes from
 layout/nauta_ota.py. Every filter bench simulates the resonator as Magic extracts it from this
 layout, with capacitance only. The note "Resonator layout" gives the floorplan, the extracted node
 capacitance and the tuning.
@@ -44,9 +44,9 @@ gave SIGNOFF PASS:
 | check | result |
 |---|---|
 | drc | no violation in the kit's KLayout deck or Magic's full rules |
-| lvs | match with cells/resonator.spice, nauta_ota.spice and finger.spice |
-| pex | 1285 fF of wiring capacitance |
-| tune_f_alone | VTUNE_F 1.337 V (ff_cold) to 1.882 V (ss_hot), limit 1.30 to 1.98 V (extracted) |
+| lvs | match with cells/resonator.spice, nauta_ota.spice, finger.spice and finger_half.spice |
+| pex | 1315 fF of wiring capacitance |
+| tune_f_alone | VTUNE_F 1.358 V (ff_cold) to 1.926 V (ss_hot), limit 1.30 to 1.98 V (extracted) |
 | faults | the uncrossed return integrator (tests/faults/uncrossed_return.patch) fails LVS |
 
 ## Ports
