@@ -81,7 +81,7 @@ xcrossqp2 OUTN OUTP VTUNE_Q VSS finger
 xcrossqn1 OUTP OUTN VTUNE_Q VSS finger
 xcrossqn2 OUTP OUTN VTUNE_Q VSS finger
 
-* fixed negative conductance on VTUNE_F, 14 fingers and one half finger a side
+* fixed negative conductance on VTUNE_F, 15 fingers a side
 * cancels the output conductance of the node plus the self surplus at VTUNE_Q = VTUNE_F
 xcrossfp1 OUTN OUTP VTUNE_F VSS finger
 xcrossfp2 OUTN OUTP VTUNE_F VSS finger
@@ -97,7 +97,7 @@ xcrossfp11 OUTN OUTP VTUNE_F VSS finger
 xcrossfp12 OUTN OUTP VTUNE_F VSS finger
 xcrossfp13 OUTN OUTP VTUNE_F VSS finger
 xcrossfp14 OUTN OUTP VTUNE_F VSS finger
-xcrosshp OUTN OUTP VTUNE_F VSS finger_half
+xcrossfp15 OUTN OUTP VTUNE_F VSS finger
 xcrossfn1 OUTP OUTN VTUNE_F VSS finger
 xcrossfn2 OUTP OUTN VTUNE_F VSS finger
 xcrossfn3 OUTP OUTN VTUNE_F VSS finger
@@ -112,7 +112,7 @@ xcrossfn11 OUTP OUTN VTUNE_F VSS finger
 xcrossfn12 OUTP OUTN VTUNE_F VSS finger
 xcrossfn13 OUTP OUTN VTUNE_F VSS finger
 xcrossfn14 OUTP OUTN VTUNE_F VSS finger
-xcrosshn OUTP OUTN VTUNE_F VSS finger_half
+xcrossfn15 OUTP OUTN VTUNE_F VSS finger
 
 * followers, one per input phase
 * native devices sit near zero vgs, which leaves the sink its 0.3 V of vdsat at a 0.62 V input

@@ -7,11 +7,11 @@ xfwd X1P X1N X2P X2N VTUNE_F VTUNE_Q VDD NBIAS VSS nauta_ota
 * return integrator, x2 to x1, inputs crossed for the loop inversion
 xret X2N X2P X1P X1N VTUNE_F VTUNE_Q VDD NBIAS VSS nauta_ota
 
-* floating node capacitors, 3.4 pF halves in antiparallel
+* floating node capacitors, 3.35 pF halves in antiparallel
 * so both sides carry the same bottom plate
-* 41.1 um centres both tuning pins in their range at the five corners with the extracted resonator
-xc1a X1P X1N sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
-xc1b X1N X1P sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
-xc2a X2P X2N sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
-xc2b X2N X2P sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
+* 40.95 um centres VTUNE_F between ff_cold and ss_hot with the extracted resonator
+xc1a X1P X1N sky130_fd_pr__cap_mim_m3_1 w=40.95 l=40.95
+xc1b X1N X1P sky130_fd_pr__cap_mim_m3_1 w=40.95 l=40.95
+xc2a X2P X2N sky130_fd_pr__cap_mim_m3_1 w=40.95 l=40.95
+xc2b X2N X2P sky130_fd_pr__cap_mim_m3_1 w=40.95 l=40.95
 .ends resonator

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work, a second set of cases was raised against the
-specification and the plan later, and the first circuit was reviewed as netlists and runs (cases
-R13 to R16). Each row gives the failing case, its severity, the fix or the
+specification and the plan later, the first circuit was reviewed as netlists and runs (cases
+R13 to R16), and a half-width trim finger of the fixed cross pair was read against the
+specification and the plan before it was drawn (cases T1 to T5). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Figures come from the schematic, in the
 ``signoff sim`` or ``signoff run`` runs named in the last column.
 
@@ -127,11 +128,12 @@ reason for none, and the test or run that covers it. Figures come from the schem
      - VTUNE_Q sits 2 mV inside its range at ff, 85 C and 1.62 V with low passives, and VTUNE_F
        34 mV above the bottom at ff_cold.
      - Serious
-     - The fixed cross pair is 14 fingers and a half-width trim finger per side, and the MIM halves
-       are 41.1 um (note "Tuning margin"). Both pins keep 50 mV at the five corners. The crossing
-       itself stays below 1.35 V on VTUNE_Q, which would need about twice the Q fingers.
-     - rows tune_f_margin and tune_q_margin on filter_ac at every corner, and ``make crossings``
-       (record "Crossings").
+     - The MIM halves are 40.95 um on the extracted resonator, so VTUNE_F keeps 50 mV at both ends
+       and every pin keeps at least 26 mV at the corners and crossings. A half-width trim finger
+       served the 50 mV at the five corners but took the crossing below 1.30 V, so it was not kept,
+       and VTUNE_Q at ss_hot ends about 1 mV past its margin (note "Tuning margin").
+     - rows tune_f_margin and tune_q_margin on filter_ac at every corner (tune_q_margin listed in
+       signoff/pending), and ``make crossings`` (record "Crossings").
    * - R14
      - The integrator's static cubic is not the main source of the two-tone products.
      - Serious
@@ -158,3 +160,37 @@ reason for none, and the test or run that covers it. Figures come from the schem
      - Resonator A's own Q in test mode, after the whole filter's tuning, is held to 8.5 to 11.5
        (9.9 to 10.2 at the corners and crossings on the schematic, 29.5 with the fault at tt).
      - row resonator_q, and the planted fault tests/faults/cross_termination.patch.
+   * - T1
+     - The kit's older KLayout deck (sky130A.lydrc) flags MIM plates over 40 um by its rule capm.6,
+       and the kit's Magic generator stops at 30 um. The plates are 40.95 um.
+     - Minor
+     - None. The deck that sign-off runs (sky130A_mr.drc) and Magic's full rules have no such limit,
+       and both pass. Splitting each half into two plates of about 29 um is the fallback.
+     - drc of signoff/resonator.toml.
+   * - T2
+     - VTUNE_F keeps only a few mV beyond its 50 mV margins at ss_hot and ff_cold, so 0.35% more
+       node capacitance than the extraction would cross the margin at ss_hot.
+     - Minor
+     - None within the devices: the spread of VTUNE_F is set by the transistor and capacitor
+       corners. The hard limit of 1.98 V keeps about 65 mV (note "Tuning margin").
+     - rows tune_f_margin and tune_f at every corner, on the extracted resonator.
+   * - T3
+     - The scratch runs that chose the trim covered ss_hot, ff_cold and fs_hot only.
+     - Minor
+     - The crossings were run for the trim as well, and showed VTUNE_Q at 1.292 V at ff, 85 C and
+       1.62 V, so the trim was not kept.
+     - ``make crossings`` and filter_ac at the five corners in the CI run.
+   * - T4
+     - The half finger sits in other model bins than the whole finger, so it is not exactly half a
+       finger over corners.
+     - Minor
+     - The trim was not kept (R13).
+     - none needed.
+   * - T5
+     - At the lowest VTUNE_Q that the search visits at ff_cold (dq = -0.20 V) the node's
+       common-mode conductance falls to about 1.2 gm_r, below the plan's 1.3 gm_r, with or without
+       the trim.
+     - Minor
+     - None needed, because the latch needs about 1.0 gm_r and the whole square of both pins is
+       shown latch-free.
+     - pin_grid at every corner (rows pin_square_latch and pin_square_wells).

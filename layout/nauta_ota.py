@@ -6,16 +6,12 @@ import klayout.db as db
 MAIN = 20
 SELF = 14
 CROSS_Q = 2
-CROSS_F = 14
+CROSS_F = 15
 
 # finger devices
 FINGER_L = 0.35
 FINGER_WN = 0.84
 FINGER_WP = 1.40
-
-# half finger, one a side in the fixed cross group
-HALF_WN = 0.42
-HALF_WP = 0.70
 
 # followers, sinks and hughes capacitors
 FOLLOWER_W, FOLLOWER_L = 6.0, 0.5
@@ -28,9 +24,7 @@ GROUPS = {
     "crossfp": ("OUTN", "OUTP"), "crossfn": ("OUTP", "OUTN"),
     "selfp": ("OUTP", "OUTP"), "selfn": ("OUTN", "OUTN"),
     "crossqp": ("OUTN", "OUTP"), "crossqn": ("OUTP", "OUTN"),
-    "crosshp": ("OUTN", "OUTP"), "crosshn": ("OUTP", "OUTN"),
 }
-HALF_GROUPS = ("crosshp", "crosshn")
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -158,11 +152,9 @@ def gate_contact(pen, x, y, metal=True):
         pen.mcon_on_li(x, y)
 
 
-def draw_finger(pen, dummy, wn=FINGER_WN, wp=FINGER_WP):
-    # a narrower finger keeps the frame, its diffusions against the rails
-    p_bottom = PDIFF_TOP - wp
-    pen.box("diff", DIFF_LEFT, 0, DIFF_RIGHT, wn)
-    pen.box("diff", DIFF_LEFT, p_bottom, DIFF_RIGHT, PDIFF_TOP)
+def draw_finger(pen, dummy):
+    pen.box("diff", DIFF_LEFT, 0, DIFF_RIGHT, FINGER_WN)
+    pen.box("diff", DIFF_LEFT, PDIFF_BOTTOM, DIFF_RIGHT, PDIFF_TOP)
 
     # implants reach halfway to the next unit, so neighbours merge
     left = DIFF_LEFT - IMPLANT_REACH
@@ -173,7 +165,7 @@ def draw_finger(pen, dummy, wn=FINGER_WN, wp=FINGER_WP):
     pen.box("lvtn", -GATE_HALF - 0.18, -0.18, GATE_HALF + 0.18, PDIFF_TOP + 0.18)
 
     low, high = {}, {}
-    for name, bottom, top in (("n", 0, wn), ("p", p_bottom, PDIFF_TOP)):
+    for name, bottom, top in (("n", 0, FINGER_WN), ("p", PDIFF_BOTTOM, PDIFF_TOP)):
         cuts = centred(bottom + 0.06, top - 0.06)
         for x in (DRAIN_X, SOURCE_X):
             for y in cuts:
@@ -202,16 +194,11 @@ def draw_finger(pen, dummy, wn=FINGER_WN, wp=FINGER_WP):
 
 def finger_cells(layout):
     cells = {}
-    kinds = (
-        ("finger", False, FINGER_WN, FINGER_WP),
-        ("finger_dummy", True, FINGER_WN, FINGER_WP),
-        ("finger_half", False, HALF_WN, HALF_WP),
-    )
-    for name, dummy, wn, wp in kinds:
+    for name, dummy in (("finger", False), ("finger_dummy", True)):
         cell = layout.cell(name)
         if cell is None:
             cell = layout.create_cell(name)
-            draw_finger(Pen(layout, cell), dummy, wn, wp)
+            draw_finger(Pen(layout, cell), dummy)
         cells[name] = cell
     return cells
 
@@ -242,10 +229,7 @@ def draw_row(layout, name, order, tracks, x0, ground_tap=True):
     gates = []
     for n, group in enumerate(order):
         x = x0 + (n // 2) * UNIT_PITCH + (n % 2) * 2 * SOURCE_X
-        if group == "dummy":
-            child = fingers["finger_dummy"]
-        else:
-            child = fingers["finger_half" if group in HALF_GROUPS else "finger"]
+        child = fingers["finger_dummy" if group == "dummy" else "finger"]
         pen.place(child, x, 0, flip_x=n % 2 == 1)
         gates.append(x)
         if group == "dummy":
@@ -360,8 +344,7 @@ def draw(layout):
     x0 = 1.2
 
     # inverter rows, frequency supply above and q supply below, sharing the ground rail
-    # the half fingers share a source between two dummies, so each side sees the same wiring
-    f_order = interleave("mainp", "mainn", MAIN) + interleave("crossfp", "crossfn", CROSS_F) + ["dummy", "crosshp", "crosshn"]
+    f_order = interleave("mainp", "mainn", MAIN) + interleave("crossfp", "crossfn", CROSS_F)
     q_order = interleave("selfp", "selfn", SELF) + interleave("crossqp", "crossqn", CROSS_Q)
     f_tracks = dict(zip(("INP", "OUTN", "OUTP", "INN"), TRACKS))
     q_tracks = {net: f_tracks[net] for net in ("OUTP", "OUTN")}

@@ -18,8 +18,7 @@ Fix
 ---
 The self inverters on VTUNE_Q (14 fingers a side) are wider than the cross inverters on VTUNE_Q
 (2 fingers), so the pin adds about 12 fingers of loss that it scales directly. Fixed cross-coupled
-inverters on VTUNE_F (15 fingers a side at first, now 14 and a half-width trim finger, note
-"Tuning margin") supply the negative conductance that cancels this surplus
+inverters on VTUNE_F (15 fingers a side) supply the negative conductance that cancels this surplus
 and the output conductance of the node. The common-mode conductance of a node is about 31 fingers,
 1.55 gm_r, and only half of it follows VTUNE_Q, so the latch margin no longer depends on the pin.
 The search now raises VTUNE_Q to add loss. It found VTUNE_Q - VTUNE_F from -0.084 V (fs_hot) to
