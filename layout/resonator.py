@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import nauta_ota  # noqa: E402
 
 # node capacitor halves, capm side in um
-MIM_SIDE = 40.95
+MIM_SIDE = 40.75
 
 LAYERS = {
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
