@@ -45,7 +45,7 @@ CROSSINGS := ss_cold,ff_hot,ss_hot_lowpass,ff_cold_highpass
 
 crossings: $(GDS)
 	$(SIGNOFF) sim crossings/crossings.toml filter_ac resonator ota unit switch pin_grid test_mode \
-	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+	  --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 
 clean:
 	rm -rf build

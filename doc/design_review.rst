@@ -5,8 +5,9 @@ The plan was reviewed before design work, a second set of cases was raised again
 specification and the plan later, the first circuit was reviewed as netlists and runs (cases
 R13 to R16), and a half-width trim finger of the fixed cross pair was read against the
 specification and the plan before it was drawn (cases T1 to T5). Each row gives the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. Figures come from the schematic, in the
-``signoff sim`` or ``signoff run`` runs named in the last column.
+reason for none, and the test or run that covers it. Figures come from the ``signoff sim`` or
+``signoff run`` runs named in the last column, on the schematic until the resonator was drawn and on
+the extracted resonator after that.
 
 .. list-table::
    :header-rows: 1
@@ -128,12 +129,13 @@ reason for none, and the test or run that covers it. Figures come from the schem
      - VTUNE_Q sits 2 mV inside its range at ff, 85 C and 1.62 V with low passives, and VTUNE_F
        34 mV above the bottom at ff_cold.
      - Serious
-     - The MIM halves are 40.95 um on the extracted resonator, so VTUNE_F keeps 50 mV at both ends
-       and every pin keeps at least 26 mV at the corners and crossings. A half-width trim finger
-       served the 50 mV at the five corners but took the crossing below 1.30 V, so it was not kept,
-       and VTUNE_Q at ss_hot ends about 1 mV past its margin (note "Tuning margin").
-     - rows tune_f_margin and tune_q_margin on filter_ac at every corner (tune_q_margin listed in
-       signoff/pending), and ``make crossings`` (record "Crossings").
+     - The MIM halves are 40.75 um on the extracted resonator. VTUNE_Q keeps 50 mV at the five
+       corners, VTUNE_F ends about 5 mV past its margin at ff_cold because more capacitance would
+       take the power at tt past 24 mW, and every pin keeps at least 18 mV at the corners and
+       crossings (VTUNE_Q 1.319 V at ff, 85 C, 1.62 V). A half-width trim finger took the crossing below 1.30 V and was not kept (note
+       "Tuning margin").
+     - rows tune_f_margin (listed in signoff/pending) and tune_q_margin on filter_ac at every
+       corner, and ``make crossings`` (record "Crossings").
    * - R14
      - The integrator's static cubic is not the main source of the two-tone products.
      - Serious
@@ -148,7 +150,8 @@ reason for none, and the test or run that covers it. Figures come from the schem
      - The row is kept, and the same limit is held under mismatch.
      - row unit_ratio_mismatch, the unit bench over 20 samples at tt.
    * - R16
-     - Power at ss_hot is about twice the 22.6 mW of tt, because the slow corner tunes VTUNE_F high.
+     - Power at ss_hot is about twice that of tt (46.7 against 23.5 mW in the CI run), because the
+       slow corner tunes VTUNE_F high.
      - Minor
      - No fix, since the specification sets power at typical. filter_tran's p_mw at every corner is
        recorded in the README as a figure for the supply design.
@@ -162,7 +165,7 @@ reason for none, and the test or run that covers it. Figures come from the schem
      - row resonator_q, and the planted fault tests/faults/cross_termination.patch.
    * - T1
      - The kit's older KLayout deck (sky130A.lydrc) flags MIM plates over 40 um by its rule capm.6,
-       and the kit's Magic generator stops at 30 um. The plates are 40.95 um.
+       and the kit's Magic generator stops at 30 um. The plates are 40.75 um.
      - Minor
      - None. The deck that sign-off runs (sky130A_mr.drc) and Magic's full rules have no such limit,
        and both pass. Splitting each half into two plates of about 29 um is the fallback.
@@ -172,7 +175,8 @@ reason for none, and the test or run that covers it. Figures come from the schem
        node capacitance than the extraction would cross the margin at ss_hot.
      - Minor
      - None within the devices: the spread of VTUNE_F is set by the transistor and capacitor
-       corners. The hard limit of 1.98 V keeps about 65 mV (note "Tuning margin").
+       corners. The power limit at tt then set the MIM value, and VTUNE_F at ff_cold ends 45 mV
+       from the bottom of its pin (note "Tuning margin").
      - rows tune_f_margin and tune_f at every corner, on the extracted resonator.
    * - T3
      - The scratch runs that chose the trim covered ss_hot, ff_cold and fs_hot only.

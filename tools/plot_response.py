@@ -13,7 +13,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="plot_response")
     parser.add_argument("data", nargs="+", help="response.dat files, one per corner folder")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--title", default="filter_ac, schematic")
+    parser.add_argument("--title", default="filter_ac, extracted resonator")
     args = parser.parse_args(argv)
 
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)

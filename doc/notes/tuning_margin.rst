@@ -53,22 +53,34 @@ Scratch runs of filter_ac with the extracted resonator (``signoff sim``), VTUNE_
      - 1.357, 1.367
      - 1.507, 1.373
      - 1.384, 1.292
-   * - 15 fingers, 40.95 um (kept)
+   * - 15 fingers, 40.95 um
      - 1.915, 1.931
      - 1.350, 1.390
      - 1.498, 1.414
      - 1.375, 1.326
+   * - 15 fingers, 40.75 um (kept)
+     - 1.903, 1.920
+     - 1.345, 1.385
+     -
+     -
 
 The half-width trim finger (nfet 0.42 um, pfet 0.70 um) kept both pins within 1.35 to 1.93 V at
 the five corners, but the crossing at ff, 85 C and 1.62 V then needed VTUNE_Q at 1.292 V, outside
 the pin. A trim of about a fifth of a finger would serve both, and no legal device at 0.35 um is
 that small.
 
+The CI run of the 40.95 um design (extracted resonator) then gave 24.01 mW at tt against the
+specification's 24 mW. Its tuned VTUNE_F at tt was 1.571 V, 20 mV above the schematic's, and the
+power at tt rises by about 0.07 mW for every mV of VTUNE_F. At 40.75 um a scratch filter_tran run
+gave 23.49 mW at VTUNE_F 1.564 V.
+
 Fix
 ---
 The first circuit's counts stay (self 14, cross on VTUNE_Q 2, cross on VTUNE_F 15 per side), and the
-MIM halves are 40.95 um. VTUNE_F keeps its 50 mV at both ends, and every pin stays at least 26 mV
-inside 1.30 to 1.98 V at the five corners and the crossings (``make crossings``, record
-"Crossings"). VTUNE_Q at ss_hot ends about 1 mV past the 50 mV margin (row tune_q_margin, listed in
-signoff/pending). Holding 50 mV everywhere would need about twice the Q fingers, to shrink the
-effect of the node's output conductance on the balance, and the 24 mW limit does not allow it.
+MIM halves are 40.75 um, which keeps the power at tt about 0.5 mW inside its limit. VTUNE_Q keeps
+its 50 mV at the five corners. VTUNE_F at ff_cold ends about 5 mV past its 50 mV margin (row
+tune_f_margin, listed in signoff/pending), and every pin stays at least 18 mV inside 1.30 to
+1.98 V at the five corners and the crossings (``make crossings``, record "Crossings"). Holding 50 mV
+everywhere would need a narrower spread of VTUNE_F over the corners, which the devices and the
+capacitor corners set, and at least twice the Q fingers for VTUNE_Q at the hot fast crossing, which
+the 24 mW limit does not allow.

@@ -30,23 +30,22 @@ L = 0.35 um), so every coupling and termination ratio is a finger count. An inte
 ## Layout
 
 The resonator is drawn by layout/resonator.py (klayout.db): the two integrators as mirror images side
-by side, and each node's MIM pair (two 41.1 x 41.1 um cap_mim_m3_1 halves in antiparallel) above and
-below its integrator. The cell is 142.73 x 104.29 um. The integrator cell comes from
+by side, and each node's MIM pair (two 40.75 x 40.75 um cap_mim_m3_1 halves in antiparallel) above
+and below its integrator. The cell is 140.25 x 103.59 um. The integrator cell comes from
 layout/nauta_ota.py. Every filter bench simulates the resonator as Magic extracts it from this
-layout, with capacitance only. The note "Resonator layout" gives the floorplan, the extracted node
-capacitance and the tuning.
+layout, with capacitance only. The note "Resonator layout" gives the floorplan, the matching, the
+extracted node capacitance and the tuning.
 
 ![resonator layout](doc/resonator_layout.png)
 
-signoff/resonator.toml judges the drawn resonator on its own. `signoff run signoff/resonator.toml`
-gave SIGNOFF PASS:
+signoff/resonator.toml judges the drawn resonator on its own. In the CI run it gave SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | drc | no violation in the kit's KLayout deck or Magic's full rules |
-| lvs | match with cells/resonator.spice, nauta_ota.spice, finger.spice and finger_half.spice |
-| pex | 1315 fF of wiring capacitance |
-| tune_f_alone | VTUNE_F 1.358 V (ff_cold) to 1.926 V (ss_hot), limit 1.30 to 1.98 V (extracted) |
+| lvs | match with cells/resonator.spice, nauta_ota.spice and finger.spice |
+| pex | 1297 fF of wiring capacitance, 14,528 um2 |
+| tune_f_alone | VTUNE_F 1.346 V (ff_cold) to 1.903 V (ss_hot), limit 1.30 to 1.98 V (extracted) |
 | faults | the uncrossed return integrator (tests/faults/uncrossed_return.patch) fails LVS |
 
 ## Ports
@@ -78,64 +77,95 @@ benches/tune.inc, included by every filter bench.
 
 ## Results
 
-Figures from the CI run (`.ci/run` from a fresh clone, which runs `signoff run
-signoff/ladder_bpf.toml`) on the schematic at the five corners of the locked limits (tt, ss_hot,
-ff_cold, sf_cold, fs_hot) and over 20 mismatch samples at tt, each after its own tuning search.
-These runs predate the drawn resonator: it was simulated as its schematic with estimated wire
-loads. Every bench now simulates the extracted resonator. At tt that gives resonator_f0 49.998 MHz,
-fc 49.986 MHz, bw 4.941 MHz, ripple 0.00 dB, VTUNE_F 1.551 V and IM3 -29.9 dBc (`signoff sim`,
-extracted), and filter_ac tunes VTUNE_Q to 1.900 V at ss_hot and 1.377 V at ff_cold. The whole run
-has not been repeated.
+Figures from the CI run (`.ci/run` from a fresh clone of commit 136353c, with an empty HOME), which
+runs `signoff run` on signoff/ladder_bpf.toml and signoff/resonator.toml. Every filter bench
+simulates the extracted resonator (capacitance only) and the schematics of the other blocks, at the
+five corners of the locked limits and over 20 mismatch samples at tt, each after its own tuning
+search. The verdicts were SIGNOFF OPEN for ladder_bpf (everything that fails stands in
+signoff/pending, so the filter is not signed off) and SIGNOFF PASS for the resonator.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| resonator_f0 | 49 to 51 MHz | 49.99 MHz | sf_cold | met (schematic) |
-| fc | 48.5 to 51.5 MHz | 49.98 MHz | fs_hot | met |
-| bw | 4.25 to 5.75 MHz | 4.92 MHz | fs_hot | met |
+| resonator_f0 | 49 to 51 MHz | 49.99 MHz | sf_cold | met (extracted) |
+| fc | 48.5 to 51.5 MHz | 49.97 MHz | fs_hot | met |
+| bw | 4.25 to 5.75 MHz | 4.93 MHz | fs_hot | met |
 | ripple | at most 1.5 dB | 0.00 dB | all corners | met |
-| bw_mismatch | 4.25 to 5.75 MHz | 4.83 MHz | tt, sample 13 | met |
-| ripple_mismatch | at most 1.5 dB | 0.075 dB | tt, sample 19 | met |
+| bw_mismatch | 4.25 to 5.75 MHz | 4.72 MHz | tt, sample 17 | met |
+| ripple_mismatch | at most 1.5 dB | 0.088 dB | tt, sample 18 | met |
 | atten_40 | at least 28 dB | 39.4 dB | fs_hot | met |
-| atten_60 | at least 28 dB | 34.1 dB | fs_hot | met |
-| im3 | at most -32 dBc | -22.0 dBc | ff_cold | missed at tt, ff_cold, sf_cold and fs_hot (pending) |
-| im3_stretch | at most -40 dBc | -22.0 dBc | ff_cold | missed (stretch) |
-| noise | at most 550 uV | 261 uV | fs_hot | met |
-| power | at most 24 mW at tt | 22.6 mW | tt | met |
-| test_peak | 48.5 to 51.5 MHz | 49.63 MHz | ff_cold | met |
+| atten_60 | at least 28 dB | 34.1 dB | ss_hot | met |
+| im3 | at most -32 dBc | -22.5 dBc | ff_cold | missed at tt, ff_cold, sf_cold and fs_hot (pending) |
+| im3_stretch | at most -40 dBc | -22.5 dBc | ff_cold | missed (stretch) |
+| noise | at most 550 uV | 258 uV | fs_hot | met |
+| power | at most 24 mW at tt | 23.5 mW | tt | met |
+| test_peak | 48.5 to 51.5 MHz | 49.66 MHz | ff_cold | met |
 | model_fc | at most 1% at tt | | | no model yet (pending) |
-| tune_f | 1.30 to 1.98 V | 1.334 V | ff_cold | met |
-| tune_q | 1.30 to 1.98 V | 1.907 V | ss_hot | met |
-| function_tt | -7 to -5 dB at tt | -6.21 dB | tt | met |
-| function | at least 28 dB | 34.0 dB | fs_hot | met |
-| startup | at most 1 dB | 0.29 dB | fs_hot | met |
-| stability | at most -40 dB | -48.5 dB | ff_cold | met |
+| tune_f | 1.30 to 1.98 V | 1.345 V | ff_cold | met |
+| tune_q | 1.30 to 1.98 V | 1.920 V | ss_hot | met |
+| function_tt | -7 to -5 dB at tt | -6.29 dB | tt | met |
+| function | at least 28 dB | 34.1 dB | fs_hot | met |
+| startup | at most 1 dB | 0.28 dB | fs_hot | met |
+| stability | at most -40 dB | -48.7 dB | sf_cold | met |
+
+IM3 at each corner: -30.3 dBc (tt), -37.0 (ss_hot), -22.5 (ff_cold), -28.5 (sf_cold) and -27.8
+(fs_hot). The note "Two-tone intermodulation" gives the breakdown of the products and the attempts.
 
 ![filter_ac response at tt](doc/response_tt.png)
 
-The plot is generated by `make sim` (tools/plot_response.py on the response that filter_ac writes
-at tt, schematic, after the tuning search).
+The plot comes from tools/plot_response.py on the response that filter_ac wrote at tt in the CI
+run (extracted resonator, after the tuning search); `make sim` makes the same plot as
+build/response.png.
 
 Project rows of the same run:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| group_delay | at least 60 ns | 128.5 ns | ss_hot | met |
-| group_delay_mismatch | at least 60 ns | 127.5 ns | tt, sample 19 | met |
-| tune_f_mismatch, tune_q_mismatch | 1.30 to 1.98 V | 1.548 V, 1.583 V | tt samples | met |
-| resonator_tune_f, resonator_tune_q | 1.30 to 1.98 V | 1.334 V, 1.907 V | ff_cold, ss_hot | met |
+| group_delay | at least 60 ns | 128.4 ns | fs_hot | met |
+| group_delay_mismatch | at least 60 ns | 127.6 ns | tt, sample 18 | met |
+| tune_f_mismatch, tune_q_mismatch | 1.30 to 1.98 V | 1.561 V, 1.594 V | tt samples | met |
+| tune_f_margin | 1.35 to 1.93 V | 1.345 V | ff_cold | missed by 5 mV (pending) |
+| tune_q_margin | 1.35 to 1.93 V | 1.385 V, 1.920 V | ff_cold, ss_hot | met |
+| resonator_tune_f, resonator_tune_q | 1.30 to 1.98 V | 1.345 V, 1.920 V | ff_cold, ss_hot | met |
+| resonator_q | 8.5 to 11.5 | 10.14 | ff_cold | met |
 | test_peak_level | at least 2 mV | 5.0 mV | fs_hot | met |
-| test_edge | at least 2 dB | 6.5 dB | ff_cold | met |
-| sink_headroom | at least 0.40 V | 0.72 V | ff_cold | met |
+| test_edge | at least 2 dB | 6.6 dB | ff_cold | met |
+| sink_headroom | at least 0.40 V | 0.73 V | ff_cold | met |
 | unit_ratio | 19 to 21 | 20.0 | every corner | met |
-| integrator_phase | -2 to 2 mrad | 0.41 mrad | sf_cold | met |
+| unit_ratio_mismatch | 19 to 21 | 19.20 | tt, sample 17 | met |
+| integrator_phase | -2 to 2 mrad | 0.40 mrad | sf_cold | met |
 | pin_square_latch | at most 0.25 V | 0.154 V | sf_cold | met |
 | pin_square_wells | at least 0 V | 0.28 V | fs_hot | met |
 | switch_ron | at most 200 ohm | 139 ohm | sf_cold | met |
 
-The tuning search found VTUNE_F from 1.334 V (ff_cold) to 1.889 V (ss_hot) and VTUNE_Q from
-1.374 V (ff_cold) to 1.907 V (ss_hot); at tt they are 1.551 V and 1.589 V. The verdict of that run
-is SIGNOFF OPEN: everything that fails stands in signoff/pending, so the filter is not signed off.
-The run took 23 to 29 minutes on 8 cores (two runs of the same figures).
+The planted fault tests/faults/cross_termination.patch (one termination unit of resonator A wired as
+a cross-coupled pair) was caught by resonator_q. The filter_ac rows do not catch it, because the Q
+search raises VTUNE_Q and restores the average loss of the three resonators.
+
+The tuning search and the power of the same run (filter_ac and filter_tran):
+
+| corner | VTUNE_F | VTUNE_Q | power |
+|---|---|---|---|
+| tt | 1.564 V | 1.601 V | 23.5 mW |
+| ss_hot | 1.903 V | 1.920 V | 46.7 mW |
+| ff_cold | 1.345 V | 1.385 V | 14.0 mW |
+| sf_cold | 1.674 V | 1.730 V | 24.1 mW |
+| fs_hot | 1.490 V | 1.406 V | 22.9 mW |
+
+The specification sets power at typical. The slow corner tunes VTUNE_F high and every finger's
+current rises with it, so a supply must be sized for about twice the typical power.
+
+The CI run took 2993 s (50 minutes) on 8 cores, longer than the 30 minutes aimed at. A `make
+crossings` run shared the machine for the first 35 minutes of it. An earlier CI run of the design
+with 40.95 um MIM halves, which missed the power row, took 2560 s with less sharing. The transient
+benches are slower on the extracted resonator (filter_tran took about 6 minutes of CPU at tt,
+against about 3 on the schematic).
+
+Records outside CI:
+
+| command | record |
+|---|---|
+| `make crossings` | each block's shortest bench at the four crossings of the specification's ranges: every row of the specification met, tune_q_margin missed at ff, 85 C, 1.62 V (record "Crossings") |
+| `make im3-breakdown` | the two-tone products of one integrator split into input, node and common-mode sources at tt, ff_cold and fs_hot (note "Two-tone intermodulation") |
 
 ## Use
 
