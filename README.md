@@ -81,7 +81,8 @@ Figures from the CI run (`.ci/run` from a fresh clone of commit 136353c, with an
 runs `signoff run` on signoff/ladder_bpf.toml and signoff/resonator.toml. Every filter bench
 simulates the extracted resonator (capacitance only) and the schematics of the other blocks, at the
 five corners of the locked limits and over 20 mismatch samples at tt, each after its own tuning
-search. The verdicts were SIGNOFF OPEN for ladder_bpf (everything that fails stands in
+search. signoff prints these rows as met "on the schematic", but the cells of every filter deck of
+the run begin with the resonator as extracted by Magic. The verdicts were SIGNOFF OPEN for ladder_bpf (everything that fails stands in
 signoff/pending, so the filter is not signed off) and SIGNOFF PASS for the resonator.
 
 | row | limit | worst | where | status |
