@@ -155,11 +155,10 @@ The tuning search and the power of the same run (filter_ac and filter_tran):
 The specification sets power at typical. The slow corner tunes VTUNE_F high and every finger's
 current rises with it, so a supply must be sized for about twice the typical power.
 
-The CI run took 2993 s (50 minutes) on 8 cores, longer than the 30 minutes aimed at. A `make
-crossings` run shared the machine for the first 35 minutes of it. An earlier CI run of the design
-with 40.95 um MIM halves, which missed the power row, took 2560 s with less sharing. The transient
-benches are slower on the extracted resonator (filter_tran took about 6 minutes of CPU at tt,
-against about 3 on the schematic).
+CI takes about 40 minutes on 8 cores, longer than the 30 minutes aimed at. A second CI run, on
+commit 75044bd with the machine to itself, gave the same figures in 2386 s. The transient benches are
+slower on the extracted resonator (filter_tran took about 6 minutes of CPU at tt, against about 3 on
+the schematic).
 
 Records outside CI:
 
