@@ -1,0 +1,155 @@
+Ladder model
+============
+
+The model in model/ writes the filter as nodal equations over its six differential nodes A.X1,
+A.X2, B.X1, B.X2, C.X1 and C.X2,
+
+.. code-block:: text
+
+   G v + C dv/dt = bg vG + bc dvG/dt
+
+where vG is the differential voltage of the input units' gate pair and the output is C.X1. G holds
+every conductance and transconductance and C every capacitance, including the feed-forward
+capacitance of each transconductor. Both are assembled from the instance list of
+cells/ladder_bpf.spice: the three resonators as 2-ports on their X1 and X2, and the 18 gm_unit
+instances with their input and output crossings. A unit with input sign si and output sign so adds
+y11 to its input node, y22 to its output node and si so y21 and si so y12 between them, so a
+termination adds y11 + y22 - y21 - y12 to its own node. Every X1 also carries the switch and
+detector admittance, the two dummy gates on A and C add one unit input each, and 130 fF per side
+of fixed load stands for the driver input or its MIM copy plus the wiring estimate. The state-space
+form follows from the same matrices with A = -C^-1 G, and the response, the noise and IM3 are all
+solved from them.
+
+Parameters
+----------
+
+The block parameters come from benches/model_blocks.sp, run at the corner and at the tuning pins
+that the transistor filter's search found. The testbench holds every port on VCM and measures at
+50 MHz in a differential convention (v = vP - vN, i = iP - iN into the pins), so Y = g + jw c with
+g in uS and c in fF. The file is plain "name = value" lines as ngspice echoes them. Lines starting
+with "*" are comments, and ngspice's "Doing analysis" lines and unknown names are skipped. Any
+other line, a missing name or a value that is not a finite number is an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Names
+     - Meaning
+   * - res_gIJ_us, res_cIJ_ff
+     - drawn resonator, port 1 X1 and port 2 X2
+   * - unit_gIJ_us, unit_cIJ_ff
+     - gm_unit, port 1 input and port 2 output
+   * - x1_g_us, x1_c_ff
+     - test switch (off) and detector on one X1
+   * - res_noise1_pa, res_noise2_pa, unit_noise_pa
+     - output current noise density into X1, X2 and a unit's output, pA/rtHz
+   * - res_k3_IJ_ua, unit_k3_21_ua, unit_k3_22_ua
+     - cubic coefficient of the DC current into port I against the voltage on port J, uA/V^3
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - model_fc_mhz, model_bw_mhz, model_ripple_db, model_atten40_db, model_atten60_db, model_gain_db, model_gd_ns
+     - as filter_ac defines them, from v(C.X1) / vG on a 2.5 kHz grid with the -3 dB edges solved
+       for
+   * - model_noise_uv
+     - output noise from 47.5 to 52.5 MHz, 101 points by the trapezoid rule
+   * - model_im3_dbc
+     - worse third-order product against the weaker fundamental at C.X1, for tones of 100 mV peak
+       at 49.5 and 50.5 MHz behind 50 ohm per side
+
+Noise comes from both ports of every resonator and the output of every unit, dummies included,
+taken as white and uncorrelated and shaped by the transimpedance to C.X1. IM3 is one Volterra
+step: the linear node voltages at both tones drive every cubic term at 2 f1 - f2 and 2 f2 - f1, and
+the currents are solved through the same admittance. The tones reach the gate pair through the
+2 pF coupling capacitors, the 20 kohm resistors to VCM and the input units' own y11.
+
+``python3 -m model tests/cases/model_params_tt.txt`` gives these figures from the parameters that
+benches/model_blocks.sp printed at tt with VTUNE_F = 1.564 V and VTUNE_Q = 1.601 V on the extracted
+resonator. They are figures of the model, untuned, because the parameters already carry the tuning
+of the transistor filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+   * - model_fc_mhz
+     - 49.81
+   * - model_bw_mhz
+     - 4.90
+   * - model_ripple_db
+     - 0
+   * - model_atten40_db
+     - 38.7
+   * - model_atten60_db
+     - 34.3
+   * - model_gain_db
+     - -6.33
+   * - model_gd_ns
+     - 128.8
+   * - model_noise_uv
+     - 217
+   * - model_im3_dbc
+     - -32.4
+
+The specification asks for the model's centre frequency within 1% of the transistor filter's at
+typical.
+
+Not modelled
+------------
+
+- The common-mode path of IM3. Second-order currents move the node common modes, and the next
+  transconductor turns them into third-order products. The note "Two-tone intermodulation" shows
+  that this path matters, so model_im3_dbc is the differential share only.
+- Noise of the test switches, the detectors and the input network (source, coupling capacitors and
+  gate resistors), and any correlation between the two port noise currents of a resonator.
+- The input units' reverse transfer from A.X1 to the gate pair.
+- The change of output conductance, feed-forward capacitance, cubic terms and noise with the
+  model's own tuning. Tuning scales the transconductances and adds conductance only.
+- Cubic terms of the unit's gate port, and frequency dependence of the block parameters away from
+  50 MHz other than that of g + jw c.
+
+Tuning and mismatch
+-------------------
+
+The model tunes as the production search does. With B.X1 and C.X1 shorted by 2/200 S each, every
+transconductance is scaled by one factor until A.X1 has equal gain at 49.9 and 50.1 MHz. The shorts
+are then released and one conductance is added to all six nodes until the gain at 50 MHz is
+-6.02 dB. Both steps run twice, each by Brent's method with at most 60 iterations inside a bracket
+of 0.5 to 2 for the factor and of plus or minus a quarter of one termination for the conductance.
+A target outside its bracket, an unstable tuned ladder or a negative group delay is an error.
+
+The Monte Carlo run takes the standard deviation of every parameter over the mismatch sample files
+and draws 1000 ladders (seed 20250). Each resonator instance gets its own draw of all four g and c
+entries, and each unit instance of its y21 and y22. A draw is added to the block's signed value
+before the instance's crossing. A ladder that cannot be tuned is recorded as untuned and counts as
+a miss. The tuned nominal ladder of tests/cases/model_params_tt.txt gives 49.99 MHz and 4.94 MHz.
+
+Records
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Record
+   * - ``python3 -m model.records im3 --out DIR CORNER=PATH ...``
+     - DIR/im3_CORNER.csv, IM3 for 10 to 200 mV per tone in 20 steps
+   * - ``python3 -m model.records noise --out DIR CORNER=PATH ...``
+     - DIR/noise_CORNER.csv, output noise density from 40 to 60 MHz in nV/rtHz
+   * - ``python3 -m model.records montecarlo --nominal PATH --out FILE SAMPLE ...``
+     - bandwidth and ripple of every tuned ladder, and the worst of each, their spread and the
+       misses against the specification's 4.25 to 5.75 MHz and 1.5 dB
+
+Every record begins with a comment line that names the model version and its parameter files. The
+IM3 record rises by exactly 40 dB a decade, because the model takes one Volterra step.
+
+The ideal ladder of the architecture is tests/cases/model_params_ideal.txt, read with no fixed
+load. The model gives 50.00 MHz, 4.996 MHz, 39.19 dB and 33.86 dB at 40 and 60 MHz and 127.4 ns at
+50 MHz for it.

@@ -191,3 +191,4 @@ plots. The layout scripts need KLayout's Python module (klayout.db, and klayout.
 picture). The Makefile runs them with $LAYOUT_PYTHON, which defaults to $PYTHON_EXE where that is
 set and to python3 otherwise. `.ci/run` uses $PYTHON_EXE when it imports klayout, and else installs
 the klayout package with pip. ngspice 45 and the sky130A PDK under PDK_ROOT run the benches.
+The error and noise model (model/, described in "Ladder model") needs scipy as well.
