@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/ladder_bpf.sim
 GDS := build/gds/resonator.gds
 
-.PHONY: sim check test signoff pending gds layout_png im3-breakdown crossings clean
+.PHONY: sim check test signoff pending gds layout_png im3-breakdown crossings model-records model-montecarlo clean
 
 # main job: filter response and transient at the typical corner
 sim: $(GDS)
@@ -44,8 +44,23 @@ im3-breakdown: $(GDS)
 CROSSINGS := ss_cold,ff_hot,ss_hot_lowpass,ff_cold_highpass
 
 crossings: $(GDS)
-	$(SIGNOFF) sim crossings/crossings.toml filter_ac resonator ota unit switch pin_grid test_mode \
+	$(SIGNOFF) sim crossings/crossings.toml filter_ac resonator ota switch pin_grid test_mode \
 	  --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
+
+# records with the model, outside CI: its parameters at the five corners come from the model
+# bench of a sign-off run (RUN), the mismatch spread from the model bench over 20 samples
+RUN ?= build/signoff/ladder_bpf
+CORNERS := tt ss_hot ff_cold sf_cold fs_hot
+MODEL_PARAMS = $(foreach corner,$(CORNERS),$(corner)=$(RUN)/spec/model/$(corner)/params.txt)
+
+model-records:
+	$(PYTHON) -m model.records im3 --out build/records $(MODEL_PARAMS)
+	$(PYTHON) -m model.records noise --out build/records $(MODEL_PARAMS)
+
+model-montecarlo: $(GDS)
+	$(SIGNOFF) sim records/model_mismatch.toml model --corner tt --samples 20 -j 3 --out build/model_mismatch
+	$(PYTHON) -m model.records montecarlo --nominal build/model_mismatch/spec/model/tt/params.txt \
+	  --out build/records/montecarlo.csv build/model_mismatch/spec/model/tt_sample_*/params.txt
 
 clean:
 	rm -rf build

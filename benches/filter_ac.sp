@@ -11,9 +11,54 @@ rsn inn innd 50
 xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ladder_bpf
 cldp outp 0 100f
 cldn outn 0 100f
+
+* a unit and an integrator beside the filter, inputs and outputs held at VCM
+vcm cm 0 0.8
+vip ip cm dc 0 ac 0
+vin in cm dc 0 ac 0 180
+vop op cm dc 0 ac 0
+von on cm dc 0 ac 0
+xunit ip in op on vtf 0 gm_unit
+vjp jp cm dc 0 ac 0
+vjn jn cm dc 0 ac 0 180
+vkp kp cm dc 0 ac 0
+vkn kn cm dc 0 ac 0
+xota jp jn kp kn vtf vtq vdd nbias 0 nauta_ota
+xbias nbias vcmx vdd vtf 0 bias
 .include cells/ladder_bpf.spice
 .include benches/tune.inc
 .control
+* unit transconductance and its ratio to the integrator's
+op
+let vcmv = v(xdut.vcm)
+set vcmv = "$&vcmv"
+destroy all
+alter vcm = $vcmv
+alter vip acmag = 0.5
+alter vin acmag = 0.5
+alter vjp acmag = 0.5
+alter vjn acmag = 0.5
+ac lin 1 1e6 1e6
+let gmu = real(i(vop) - i(von))
+let gmr = real(i(vkp) - i(vkn))
+let gm_us = gmu * 1e6
+let ratio = gmr / gmu
+echo "unit_gm_us = $&gm_us"
+echo "gm_ratio = $&ratio"
+destroy all
+
+* output conductance of one unit side
+alter vip acmag = 0
+alter vin acmag = 0
+alter vjp acmag = 0
+alter vjn acmag = 0
+alter vop acmag = 1
+ac lin 1 1e6 1e6
+let go_us = -real(i(vop)) * 1e6
+echo "unit_go_us = $&go_us"
+destroy all
+
+* response
 save outp outn xdut.gp xdut.gn
 ac lin 801 40e6 60e6
 let h = (v(outp) - v(outn)) / (v(xdut.gp) - v(xdut.gn))

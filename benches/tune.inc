@@ -18,6 +18,10 @@ set vf = 1.60
 set dq = 0
 set tune_failed = 0
 
+* each step brackets its target, halves the bracket a few times, then closes in by
+* regula falsi with the illinois rule; the second pass starts from a narrow bracket
+* around the first pass's answer
+set pass = 1
 repeat 2
   * step 1: resonator A alone, VTUNE_F for the peak at 50 MHz
   * step 2: whole filter, VTUNE_Q - VTUNE_F for -6.02 dB at 50 MHz
@@ -25,18 +29,37 @@ repeat 2
     if $stepf = 1
       alter vsb = $vdd_on
       alter vsc = $vdd_on
-      set lo = 1.10
-      set hi = 2.10
-      set trials = 14
+      if $pass = 1
+        set lo = 1.10
+        set hi = 2.10
+        set halvings = 5
+      else
+        let lov = ($vf) - 0.025
+        let hiv = ($vf) + 0.025
+        set lo = "$&lov"
+        set hi = "$&hiv"
+        set halvings = 2
+      end
     else
       alter vsb = 0
       alter vsc = 0
-      set lo = -0.20
-      set hi = 0.20
-      set trials = 12
+      if $pass = 1
+        set lo = -0.20
+        set hi = 0.20
+        set halvings = 4
+      else
+        let lov = ($dq) - 0.025
+        let hiv = ($dq) + 0.025
+        set lo = "$&lov"
+        set hi = "$&hiv"
+        set halvings = 2
+      end
     end
+    let trialsv = $halvings + 5
+    set trials = "$&trialsv"
+    set kept = 0
     set n = 0
-    repeat 14
+    repeat 12
       if $tune_failed = 0 and $n < $trials
         if $n = 0
           set x = $lo
@@ -44,16 +67,20 @@ repeat 2
           if $n = 1
             set x = $hi
           else
-            let xv = ($lo + $hi) / 2
+            if $n < $halvings + 2
+              let xv = ($lo + $hi) / 2
+            else
+              let xv = ($hi) - ($weight_hi) * (($hi) - ($lo)) / (($weight_hi) - ($weight_lo))
+            end
             set x = "$&xv"
           end
         end
         if $stepf = 1
           alter vtf = $x
-          let vqv = $x + $dq
+          let vqv = ($x) + ($dq)
         else
           alter vtf = $vf
-          let vqv = $vf + $x
+          let vqv = ($vf) + ($x)
         end
         set vq = "$&vqv"
         alter vtq = $vq
@@ -96,21 +123,40 @@ repeat 2
         set crit = "$&crit"
         destroy all
 
-        * bracket, then bisect
+        * bracket, then shrink it; weight_lo and weight_hi are the ends' criteria
+        * as the illinois rule scales them, crit_lo and crit_hi their own values
         if $n = 0
           set crit_lo = $crit
+          set weight_lo = $crit
         else
-          let side = $crit * $crit_lo
           if $n = 1
+            set crit_hi = $crit
+            set weight_hi = $crit
+            let side = ($crit) * ($crit_lo)
             if side >= 0
               echo "tune: step $stepf target not bracketed by $lo .. $hi"
               set tune_failed = 1
             end
           else
+            let side = ($crit) * ($crit_lo)
             if side > 0
               set lo = $x
+              set crit_lo = $crit
+              set weight_lo = $crit
+              if $kept = 1 and $n > $halvings + 2
+                let wv = $weight_hi / 2
+                set weight_hi = "$&wv"
+              end
+              set kept = 1
             else
               set hi = $x
+              set crit_hi = $crit
+              set weight_hi = $crit
+              if $kept = -1 and $n > $halvings + 2
+                let wv = $weight_lo / 2
+                set weight_lo = "$&wv"
+              end
+              set kept = -1
             end
           end
         end
@@ -119,7 +165,12 @@ repeat 2
         destroy all
       end
     end
+
+    * answer: the next regula falsi point
     let xv = ($lo + $hi) / 2
+    if $tune_failed = 0
+      let xv = ($hi) - ($weight_hi) * (($hi) - ($lo)) / (($weight_hi) - ($weight_lo))
+    end
     if $stepf = 1
       set vf = "$&xv"
     else
@@ -127,6 +178,7 @@ repeat 2
     end
     destroy all
   end
+  set pass = 2
 end
 
 * leave the filter tuned, and check it: common modes, and a positive group

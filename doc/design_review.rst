@@ -40,7 +40,7 @@ the extracted resonator after that.
      - Serious
      - Dummy units with inputs on VCM bring every X1 to six unit outputs. Gate loads, the detector
        and the 100 fF output load are copied onto the other X1 nodes.
-     - unit bench (go_us) and filter_ac ripple_db and gain_db at every corner.
+     - filter_ac's unit_go_us, ripple_db and gain_db at every corner.
    * - R4
      - The search can walk VTUNE_Q into the common-mode latch, and a metastable balanced operating
        point hides it.
@@ -72,7 +72,7 @@ the extracted resonator after that.
      - A narrow unit has other corner shifts than the wide integrator devices.
      - Serious
      - Every inverter is the same one-finger cell, and an integrator is 20 of them.
-     - unit bench, gm_ratio at every corner (row unit_ratio).
+     - filter_ac's gm_ratio at every corner (row unit_ratio).
    * - R8
      - A dead or reversed detector can still put its maximum near 50 MHz.
      - Serious
@@ -148,7 +148,7 @@ the extracted resonator after that.
      - unit_ratio is 20.000 at every corner by construction, so the row cannot fail there.
      - Minor
      - The row is kept, and the same limit is held under mismatch.
-     - row unit_ratio_mismatch, the unit bench over 20 samples at tt.
+     - row unit_ratio_mismatch, filter_ac's gm_ratio over 20 samples at tt.
    * - R16
      - Power at ss_hot is about twice that of tt (46.7 against 23.5 mW in the CI run), because the
        slow corner tunes VTUNE_F high.

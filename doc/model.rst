@@ -27,8 +27,7 @@ The block parameters come from benches/model_blocks.sp, run at the corner and at
 that the transistor filter's search found. The testbench holds every port on VCM and measures at
 50 MHz in a differential convention (v = vP - vN, i = iP - iN into the pins), so Y = g + jw c with
 g in uS and c in fF. The file is plain "name = value" lines as ngspice echoes them. Lines starting
-with "*" are comments, and ngspice's "Doing analysis" lines and unknown names are skipped. Any
-other line, a missing name or a value that is not a finite number is an error.
+with "*" are comments, and unknown names are skipped. Any other line, a missing name or a value that is not a finite number is an error.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +149,6 @@ Records
 Every record begins with a comment line that names the model version and its parameter files. The
 IM3 record rises by exactly 40 dB a decade, because the model takes one Volterra step.
 
-The ideal ladder of the architecture is tests/cases/model_params_ideal.txt, read with no fixed
+The ideal ladder of the prototype element values is tests/cases/model_params_ideal.txt, read with no fixed
 load. The model gives 50.00 MHz, 4.996 MHz, 39.19 dB and 33.86 dB at 40 and 60 MHz and 127.4 ns at
 50 MHz for it.

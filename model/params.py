@@ -14,9 +14,6 @@ REQUIRED = (
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
-# ngspice prints this before every analysis, between the echoed figures
-BANNER = re.compile(r"^Doing analysis at TEMP = \S+ and TNOM = \S+$")
-
 
 class ParameterError(ValueError):
     pass
@@ -28,7 +25,7 @@ def read_params(path):
     with open(path) as file:
         for number, line in enumerate(file, 1):
             text = line.strip()
-            if not text or text.startswith("*") or BANNER.match(text):
+            if not text or text.startswith("*"):
                 continue
             match = FIGURE.match(text)
             if not match:

@@ -16,8 +16,8 @@ high capacitors), against the 0.58 V that the two margins leave, so the MIM valu
 with a few mV to spare at each end. VTUNE_Q follows VTUNE_F with an offset set by the loss balance:
 the Q pin raises the loss of the self fingers until it matches the fixed cross pair on VTUNE_F less
 the output conductance of the node. That output conductance, in fingers of transconductance, is
-about 2.1 at ff_cold, 2.8 at ss_hot and 4.1 at ff, 85 C and 1.62 V (the unit bench's go_us over
-gm_us and the filter's tuning), so VTUNE_Q - VTUNE_F runs from +0.04 V at ff_cold to +0.015 V at
+about 2.1 at ff_cold, 2.8 at ss_hot and 4.1 at ff, 85 C and 1.62 V (filter_ac's unit_go_us over
+unit_gm_us and the filter's tuning), so VTUNE_Q - VTUNE_F runs from +0.04 V at ff_cold to +0.015 V at
 ss_hot and -0.05 V at the hot fast crossing. One cross finger more or less moves VTUNE_Q by about
 90 mV at ss_hot and 60 mV at ff_cold.
 

@@ -1,0 +1,85 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from model import ParameterError, model_figures
+
+ROOT = Path.cwd()
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def fail(message):
+    print(f"model: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run_deck(source, run_dir, header, netlist, params=None):
+    """Run one project deck through the sign-off header and netlist, and return what it printed."""
+    title, _, body = source.read_text().partition("\n")
+    body = re.sub(r"^\.include (cells|benches)/", rf".include {ROOT}/\1/", body, flags=re.M)
+    lines = [title]
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    lines += [f".include {header}", f".include {netlist}", body]
+    deck = run_dir / source.name
+    deck.write_text("\n".join(lines))
+
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=out, stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if status != 0:
+        fail(f"{source.name} exited with {status}, see {log}")
+    errors = [line for line in text.splitlines() if line.startswith("Error")]
+    if errors:
+        fail(f"{source.name}: {errors[0]}")
+
+    printed = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                printed[match[1]] = float(match[2])
+            except ValueError:
+                fail(f"{source.name} printed {line!r}")
+    return printed, text
+
+
+def main():
+    try:
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        fail(f"{missing} is not set; the sign-off command runs this bench")
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+
+    # transistor filter: the tuning search, then its response
+    filter_figures, _ = run_deck(ROOT / "benches/filter_ac.sp", run_dir, header, netlist)
+    for name in ("vtune_f", "vtune_q", "fc_mhz"):
+        if name not in filter_figures:
+            fail(f"filter_ac printed no {name}")
+
+    # blocks at the pins that the search found
+    pins = {"vtune_f": filter_figures["vtune_f"], "vtune_q": filter_figures["vtune_q"]}
+    _, block_log = run_deck(ROOT / "benches/model_blocks.sp", run_dir, header, netlist, pins)
+    params_file = run_dir / "params.txt"
+    lines = [f"* blocks at vtune_f {pins['vtune_f']} V and vtune_q {pins['vtune_q']} V, corner {os.environ.get('SIGNOFF_CORNER', '?')}"]
+    lines += [line.strip() for line in block_log.splitlines() if FIGURE.match(line)]
+    params_file.write_text("\n".join(lines) + "\n")
+
+    # model against the transistors
+    try:
+        model = model_figures(params_file)
+    except ParameterError as error:
+        fail(str(error))
+    transistor_fc = filter_figures["fc_mhz"]
+    print(f"transistor_fc_mhz = {transistor_fc:.4f}")
+    print(f"fc_err_pct = {100 * abs(model['model_fc_mhz'] - transistor_fc) / transistor_fc:.4f}")
+    for name, value in model.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

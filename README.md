@@ -67,10 +67,12 @@ their ranges at every corner and finds no common-mode latch.
 ## Tuning
 
 Every bench tunes the filter before it measures, with the first step of Dishal's method. With B and
-C shorted, VTUNE_F is bisected (12 steps over 1.10 to 2.10 V) until resonator A peaks at 50 MHz.
-The shorts are then released and VTUNE_Q - VTUNE_F is bisected (10 steps over -0.20 to +0.20 V)
-until the filter's gain at 50 MHz, from the input units' gates to the output, is -6.02 dB. Both
-steps run twice. Every trial starts its operating point from a latched common mode and checks every
+C shorted, VTUNE_F is searched over 1.10 to 2.10 V until resonator A peaks at 50 MHz. The shorts are
+then released and VTUNE_Q - VTUNE_F is searched over -0.20 to +0.20 V until the filter's gain at
+50 MHz, from the input units' gates to the output, is -6.02 dB. Both steps run twice, the second
+time from a bracket of 50 mV around the first answer. Each step checks that its target is
+bracketed, halves the bracket a few times and then closes in by regula falsi with the Illinois rule,
+33 trials in all. Every trial starts its operating point from a latched common mode and checks every
 node's common mode against VCM. A negative group delay counts as too little loss, and the final
 setting must show a positive group delay for A alone and for the filter. The search is
 benches/tune.inc, included by every filter bench.
