@@ -3,29 +3,31 @@ vvdd vdd 0 {vdd}
 vtf vtf 0 {vtune_f}
 vtq vtq 0 {vtune_q}
 xbias nbias vcmx vdd vtf 0 bias
-vcm cm 0 0.8
 
-* every port pair sits on vcm, offset by a differential dc step and driven by an ac source
-* port 1 steps with vd1, port 2 with vd2
+* every port pair sits on the common mode that its nodes have in the tuned filter, plus a
+* differential dc step (vd1 on port 1, vd2 on port 2) and an ac drive
+* vcm itself is too far off, because the inverters' transconductance moves by about 0.2% per mV at ff_cold
+vcm1 cm1 0 {x1_cm_v}
+vcm2 cm2 0 {x2_cm_v}
 vd1 d1 0 0
 vd2 d2 0 0
 
 * drawn resonator: port 1 is X1, port 2 is X2
-er1p e1p cm d1 0 0.5
-er1n e1n cm d1 0 -0.5
-er2p e2p cm d2 0 0.5
-er2n e2n cm d2 0 -0.5
+er1p e1p cm1 d1 0 0.5
+er1n e1n cm1 d1 0 -0.5
+er2p e2p cm2 d2 0 0.5
+er2n e2n cm2 d2 0 -0.5
 vr1p r1p e1p dc 0 ac 0
 vr1n r1n e1n dc 0 ac 0
 vr2p r2p e2p dc 0 ac 0
 vr2n r2n e2n dc 0 ac 0
 xres r1p r1n r2p r2n vtf vtq vdd nbias 0 resonator
 
-* unit: port 1 is its input, port 2 its output
-eu1p f1p cm d1 0 0.5
-eu1n f1n cm d1 0 -0.5
-eu2p f2p cm d2 0 0.5
-eu2n f2n cm d2 0 -0.5
+* unit: port 1 is its input, port 2 its output, both on X1 nodes
+eu1p f1p cm1 d1 0 0.5
+eu1n f1n cm1 d1 0 -0.5
+eu2p f2p cm1 d2 0 0.5
+eu2n f2n cm1 d2 0 -0.5
 vu1p u1p f1p dc 0 ac 0
 vu1n u1n f1n dc 0 ac 0
 vu2p u2p f2p dc 0 ac 0
@@ -33,8 +35,8 @@ vu2n u2n f2n dc 0 ac 0
 xunit u1p u1n u2p u2n vtf 0 gm_unit
 
 * what every X1 carries besides units: the test switch, off, and a detector
-vxp xp cm dc 0 ac 0
-vxn xn cm dc 0 ac 0
+vxp xp cm1 dc 0 ac 0
+vxn xn cm1 dc 0 ac 0
 xsw xp xn 0 vdd 0 dishal_switch
 xdet xp xn detp detn vdd nbias 0 rectifier
 
@@ -49,10 +51,8 @@ bunit2 nunit2 0 v = i(vu2n) - i(vu2p)
 .control
 op
 let vcmv = v(vcmx)
-set vcmv = "$&vcmv"
+echo "vcm_v = $&vcmv"
 destroy all
-alter vcm = $vcmv
-echo "vcm_v = $vcmv"
 
 * admittances at 50 MHz, port 1 driven
 alter vr1p acmag = 0.5

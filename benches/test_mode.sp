@@ -29,7 +29,7 @@ set offset = "$&offset"
 destroy all
 
 * 300 ns for A (64 ns) and the detector to settle, then the mean over 200 ns of ripple
-set levels = ""
+set levels = ( )
 foreach freq 47e6 48e6 49e6 50e6 51e6 52e6 53e6
   alter @vinp[sin] = [ 0 0.05 $freq ]
   alter @vinn[sin] = [ 0 -0.05 $freq ]
@@ -37,13 +37,19 @@ foreach freq 47e6 48e6 49e6 50e6 51e6 52e6 53e6
   let det = v(detp) - v(detn)
   meas tran detavg avg det from=0.3u to=0.5u
   let level = detavg - $offset
-  set levels = "$levels $&level"
+  set levels = ( $levels $&level )
   destroy all
 end
 
 setplot new
 compose freq_mhz values 47 48 49 50 51 52 53
-compose level values $levels
+* element by element, because compose reads a negative value after another as a subtraction
+let level = vector(7) * 0
+let k = 0
+foreach value $levels
+  let level[k] = $value
+  let k = k + 1
+end
 setscale freq_mhz
 set wr_singlescale
 set wr_vecnames

@@ -207,6 +207,10 @@ let cm[4] = abs((v(outp) + v(outn)) / 2 - vcm)
 let cm[5] = abs((v(xdut.cx2p) + v(xdut.cx2n)) / 2 - vcm)
 let cmmax = maximum(cm)
 set cmerr = "$&cmmax"
+let x1cm = (v(xdut.ax1p) + v(xdut.ax1n) + v(xdut.bx1p) + v(xdut.bx1n) + v(outp) + v(outn)) / 6
+let x2cm = (v(xdut.ax2p) + v(xdut.ax2n) + v(xdut.bx2p) + v(xdut.bx2n) + v(xdut.cx2p) + v(xdut.cx2n)) / 6
+set x1_cm = "$&x1cm"
+set x2_cm = "$&x2cm"
 destroy all
 ac lin 3 49.9e6 50.1e6
 let h = (v(outp) - v(outn)) / (v(xdut.gp) - v(xdut.gn))
@@ -230,4 +234,6 @@ if $tune_failed = 1
 end
 echo "vtune_f = $vf"
 echo "vtune_q = $vq"
+echo "x1_cm_v = $x1_cm"
+echo "x2_cm_v = $x2_cm"
 .endc

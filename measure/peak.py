@@ -18,8 +18,6 @@ def main(argv=None):
     parser.add_argument("file")
     parser.add_argument("--freq", required=True, help="column of tone frequencies in MHz")
     parser.add_argument("--level", required=True, help="column of detector levels in V")
-    parser.add_argument("--min-peak-mv", type=float, required=True)
-    parser.add_argument("--min-edge-db", type=float, required=True)
     args = parser.parse_args(argv)
 
     try:
@@ -38,23 +36,12 @@ def main(argv=None):
     if not curvature < 0:
         fail(f"peak: curvature {curvature:g} V/MHz2 at {freq[top]:g} MHz is not negative")
 
-    # the numbers are shown even when the readout fails
-    failures = []
-    show("peak_mv", 1e3 * peak)
-    if 1e3 * peak < args.min_peak_mv:
-        failures.append(f"peak {1e3 * peak:g} mV is below {args.min_peak_mv:g} mV")
-
+    # the rows judge the level and the edges; a peak of no level has no edge ratio
     edge = max(level[0], level[-1])
-    if peak > 0 and edge > 0:
-        edge_db = 20 * np.log10(peak / edge)
-        show("edge_db", edge_db)
-        if edge_db < args.min_edge_db:
-            failures.append(f"edge {edge_db:g} dB is below {args.min_edge_db:g} dB")
-    else:
-        failures.append(f"edge ratio of {peak:g} V over {edge:g} V has no dB value")
-
-    if failures:
-        fail("peak: " + "; ".join(failures))
+    if not (peak > 0 and edge > 0):
+        fail(f"peak: edge ratio of {peak:g} V over {edge:g} V has no dB value")
+    show("peak_mv", 1e3 * peak)
+    show("edge_db", 20 * np.log10(peak / edge))
     show("fpeak_mhz", fpeak)
 
 

@@ -57,15 +57,16 @@ def main():
 
     # transistor filter: the tuning search, then its response
     filter_figures, _ = run_deck(ROOT / "benches/filter_ac.sp", run_dir, header, netlist)
-    for name in ("vtune_f", "vtune_q", "fc_mhz"):
+    for name in ("vtune_f", "vtune_q", "x1_cm_v", "x2_cm_v", "fc_mhz"):
         if name not in filter_figures:
             fail(f"filter_ac printed no {name}")
 
-    # blocks at the pins that the search found
-    pins = {"vtune_f": filter_figures["vtune_f"], "vtune_q": filter_figures["vtune_q"]}
-    _, block_log = run_deck(ROOT / "benches/model_blocks.sp", run_dir, header, netlist, pins)
+    # blocks at the pins that the search found, on the nodes' common modes
+    bias = {name: filter_figures[name] for name in ("vtune_f", "vtune_q", "x1_cm_v", "x2_cm_v")}
+    _, block_log = run_deck(ROOT / "benches/model_blocks.sp", run_dir, header, netlist, bias)
     params_file = run_dir / "params.txt"
-    lines = [f"* blocks at vtune_f {pins['vtune_f']} V and vtune_q {pins['vtune_q']} V, corner {os.environ.get('SIGNOFF_CORNER', '?')}"]
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    lines = [f"* blocks at corner {corner}, " + ", ".join(f"{name} {value} V" for name, value in bias.items())]
     lines += [line.strip() for line in block_log.splitlines() if FIGURE.match(line)]
     params_file.write_text("\n".join(lines) + "\n")
 

@@ -261,7 +261,7 @@ def test_tran_refuses_a_bad_gain_file(tmp_path, capsys, content):
 
 # detector peak
 
-PEAK_ARGS = ["--freq", "freq_mhz", "--level", "level", "--min-peak-mv", 5, "--min-edge-db", 2]
+PEAK_ARGS = ["--freq", "freq_mhz", "--level", "level"]
 UNEVEN = np.array([47.0, 48.0, 49.2, 49.9, 50.4, 51.5, 52.0, 53.0])
 
 
@@ -288,14 +288,14 @@ def test_peak(tmp_path, capsys, mirror, shuffle):
     assert figures["edge_db"] == pytest.approx(db(0.02 / parabola(53, 0.02, 50.137, 0.0015)), abs=0.01)
 
 
-@pytest.mark.parametrize("top, curvature, message", [(0.004, 0.0003, "below 5 mV"), (0.02, 0.0002, "below 2 dB")])
-def test_peak_shows_figures_when_it_fails(tmp_path, capsys, top, curvature, message):
+@pytest.mark.parametrize("top, curvature", [(0.0004, 0.00003), (0.02, 0.0002)], ids=["weak", "flat"])
+def test_peak_leaves_the_limits_to_the_rows(tmp_path, capsys, top, curvature):
     level = parabola(UNEVEN, top, 50.137, curvature)
-    failed, figures, err = run(peak, [detector(tmp_path, UNEVEN, level), *PEAK_ARGS], capsys)
-    assert failed and message in err
+    failed, figures, _ = run(peak, [detector(tmp_path, UNEVEN, level), *PEAK_ARGS], capsys)
+    assert not failed
     assert figures["peak_mv"] == pytest.approx(1e3 * top, rel=1e-3)
     assert figures["edge_db"] == pytest.approx(db(top / parabola(53, top, 50.137, curvature)), abs=0.01)
-    assert "fpeak_mhz" not in figures
+    assert figures["fpeak_mhz"] == pytest.approx(50.137, abs=0.001)
 
 
 @pytest.mark.parametrize("level", [
@@ -320,7 +320,7 @@ def test_peak_refuses_short_repeated_or_ending_at_zero(tmp_path, capsys):
     assert failed and not figures and "repeated" in err
     level = parabola(UNEVEN, 0.02, 50.137, 0.0015) - 0.008
     failed, figures, err = run(peak, [detector(tmp_path, UNEVEN, level), *PEAK_ARGS], capsys)
-    assert failed and "edge_db" not in figures and "fpeak_mhz" not in figures and "no dB value" in err
+    assert failed and not figures and "no dB value" in err
 
 
 # ringdown

@@ -41,7 +41,8 @@ def run_bench(tmp_path, filter_lines, block_lines, status=0, environment=True):
     return done, printed, run_dir
 
 
-FILTER = ["tune: VTUNE_F 1.564 V", "vtune_f = 1.564", "vtune_q = 1.601", "fc_mhz = 50.3", "bw_mhz = 4.94"]
+FILTER = ["tune: VTUNE_F 1.564 V", "vtune_f = 1.564", "vtune_q = 1.601", "x1_cm_v = 0.7961", "x2_cm_v = 0.7974",
+          "fc_mhz = 50.3", "bw_mhz = 4.94"]
 BLOCKS = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"] + [
     line.strip() for line in TT.read_text().splitlines() if not line.startswith("*")]
 
@@ -56,7 +57,7 @@ def test_bench_compares_the_model_with_the_transistors(tmp_path):
 
     # the parameter file holds the blocks' figures only, and the pins it was taken at
     params = (run_dir / "params.txt").read_text()
-    assert "vtune_f 1.564 V and vtune_q 1.601 V" in params and "Doing analysis" not in params
+    assert "vtune_f 1.564 V, vtune_q 1.601 V, x1_cm_v 0.7961 V" in params and "Doing analysis" not in params
 
 
 def test_bench_error_is_positive_both_ways(tmp_path):
@@ -67,11 +68,13 @@ def test_bench_error_is_positive_both_ways(tmp_path):
     assert float(printed["fc_err_pct"]) == pytest.approx(100 * 0.3 / (expected - 0.3), abs=1e-3)
 
 
-@pytest.mark.parametrize("case", ["no_fc", "garbled_fc", "missing_block", "garbled_block", "ngspice_error", "exit_status", "no_environment"])
+@pytest.mark.parametrize("case", ["no_fc", "no_common_mode", "garbled_fc", "missing_block", "garbled_block", "ngspice_error", "exit_status", "no_environment"])
 def test_bench_fails(tmp_path, case):
     filter_lines, block_lines, status, environment = list(FILTER), list(BLOCKS), 0, True
     if case == "no_fc":
         filter_lines = [line for line in filter_lines if not line.startswith("fc_mhz")]
+    if case == "no_common_mode":
+        filter_lines = [line for line in filter_lines if not line.startswith("x2_cm_v")]
     if case == "garbled_fc":
         filter_lines = [line if not line.startswith("fc_mhz") else "fc_mhz = 49.9x" for line in filter_lines]
     if case == "missing_block":
