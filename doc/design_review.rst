@@ -1,13 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before design work, a second set of cases was raised against the
-specification and the plan later, the first circuit was reviewed as netlists and runs (cases
-R13 to R16), and a half-width trim finger of the fixed cross pair was read against the
-specification and the plan before it was drawn (cases T1 to T5). Each row gives the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. Figures come from the ``signoff sim`` or
-``signoff run`` runs named in the last column, on the schematic until the resonator was drawn and on
-the extracted resonator after that.
+The plan was reviewed before design work, a second set of cases was raised against the specification
+and the plan later, the first circuit was reviewed as netlists and runs (cases R13 to R16), and a
+half-width trim finger of the fixed cross pair was read against the specification and the plan
+before it was drawn (cases T1 to T5). Cases F1 and F2 are planted faults in the detector and in the
+Hughes compensation. Each row gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. Figures come from the ``signoff sim`` or ``signoff run`` runs
+named in the last column, on the schematic until the resonator was drawn and on the extracted
+resonator after that.
 
 .. list-table::
    :header-rows: 1
@@ -80,13 +81,15 @@ the extracted resonator after that.
        negative, both end levels are at least 2 dB down and the peak level exceeds 2 mV. The level
        with no tone is subtracted first.
      - test_mode at every corner (rows test_peak, test_peak_level and test_edge), and the
-       measurement's tests with flat, reversed and dead detectors. Planted detector faults are not
-       built yet.
+       measurement's tests with flat, reversed and dead detectors. The planted unbiased detector
+       is case F1.
    * - R9
      - A model fed a tuned frequency agrees with the transistors by construction.
      - Serious
      - The model takes block parameters at the search's pin voltages, never a frequency.
-     - Not built yet: the model and its bench are in the pending list.
+     - Not built yet: the model and its bench are in the pending list. The planted Hughes fault
+       (case F2) moves the Cff residue of the ota bench, one of the block parameters that the model
+       is to take.
    * - R10
      - The Hughes capacitor is in depletion and spreads about 16% over corners.
      - Minor
@@ -198,3 +201,22 @@ the extracted resonator after that.
      - None needed, because the latch needs about 1.0 gm_r and the whole square of both pins is
        shown latch-free.
      - pin_grid at every corner (rows pin_square_latch and pin_square_wells).
+   * - F1
+     - The detector's sink left unbiased (xsink_p's gate on VSS in place of NBIAS) leaves test mode
+       with almost no level.
+     - Serious
+     - Planted as tests/faults/detector_unbiased.patch. The peak level falls to 0.47 mV at tt and
+       1.13 mV at ff_cold, below the 2 mV of row test_peak_level. measure.peak exits with an error
+       when a limit is missed, and signoff does not count a bench error as a caught fault, so the
+       patch has no [[fault]] entry yet (note "Planted faults").
+     - test_mode at tt and ff_cold on a patched copy. The planted detector fault stays in the
+       pending list.
+   * - F2
+     - A Hughes capacitor tied to the follower of its own phase adds to the main pair's Cgd instead
+       of cancelling it, and LVS cannot see the slip when the layout carries it too.
+     - Serious
+     - Row integrator_phase holds the integrator's phase at 50 MHz within 2 mrad. Planted in the
+       schematic and the layout script alike, it gives -2.36 mrad at tt and -2.59 mrad at ff_cold
+       (note "Planted faults").
+     - row integrator_phase (ota bench), and the fault tests/faults/hughes_own_phase.patch, built
+       with ``make -B build/gds/resonator.gds``.

@@ -1,0 +1,80 @@
+Planted faults
+==============
+
+A planted fault is a patch in tests/faults/ that sign-off applies to a copy of the project, and
+its [[fault]] entry names the row that must then fail at some corner. The figures below come from
+``signoff sim signoff/ladder_bpf.toml BENCH --corner tt,ff_cold --samples 0`` on a clone with the
+patch applied, against the same command on the unpatched project. Every filter bench simulates the
+resonator as Magic extracts it from build/gds/resonator.gds (capacitance only) and the other blocks
+as schematics. Only tt and ff_cold were run, and the faults check of ``signoff run`` was not run
+for these patches.
+
+Hughes capacitor on its own phase
+---------------------------------
+tests/faults/hughes_own_phase.patch puts the channel and well of the Hughes capacitor on OUTN
+(xccn) on FOLP in place of FOLN, in cells/nauta_ota.spice and in layout/nauta_ota.py alike. FOLP
+follows INP, the input of the main inverter that drives OUTN, so on that side the capacitor adds to
+the main pair's Cgd instead of cancelling it. The fault is built with ``make -B
+build/gds/resonator.gds``. With the patch, ``signoff run signoff/resonator.toml --only drc,lvs``
+passed both checks on the redrawn layout, and the patched schematic against the unpatched layout
+failed LVS on the follower nets, so the extracted resonator carries the slip as well. The ota
+bench measures the integrator from its schematic at the tuning that the filter search found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - phase_mrad
+     - phase_mrad with the fault
+     - cff_residue_ff
+     - cff_residue_ff with the fault
+   * - tt
+     - 0.13
+     - -2.36
+     - 1.87
+     - -34.50
+   * - ff_cold
+     - 0.25
+     - -2.59
+     - 3.27
+     - -33.65
+
+Row integrator_phase (-2 to 2 mrad) is missed at both corners. With both capacitors on FOLP their
+currents into OUTP and OUTN are alike and drop out of the differential output, so the residue with
+the fault is exactly the main pair's feed-forward capacitance (cff_main_ff, 34.50 fF at tt) with the
+opposite sign. The filter's tuning moved by less than 1 mV on VTUNE_F and about 3 mV on VTUNE_Q.
+
+Unbiased detector sink
+----------------------
+tests/faults/detector_unbiased.patch puts the gate of the detector's sink xsink_p on VSS in place
+of NBIAS in cells/rectifier.spice, so the rectifying pair's source node carries no bias current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - peak_mv
+     - peak_mv with the fault
+     - edge_db
+     - edge_db with the fault
+   * - tt
+     - 6.86
+     - 0.47
+     - 7.32
+     - 6.48
+   * - ff_cold
+     - 7.86
+     - 1.13
+     - 6.59
+     - 5.77
+
+The peak level is below the 2 mV of row test_peak_level at both corners. measure.peak holds the same
+limit, prints its figures and then exits with an error, and signoff takes a bench that exits with
+an error as a run that could not be judged. A row that could not be judged is no caught fault, so
+the patch is not listed as a [[fault]] yet.
+
+The other detector slip, DETP and DETN swapped at xdet, makes every level negative. The largest
+level then lies at the end of the sweep, and measure.peak stops before it prints a figure. Note that
+ngspice's compose reads a list of negative numbers as one difference, so the test_mode deck wrote
+the sum of the seven levels for every tone in that run (-33.4 mV at tt, -39.2 mV at ff_cold). That
+slip is not planted.
