@@ -84,9 +84,22 @@ def im3(ladder, tone_v=TONE_V):
     return im3_dbc((first, second), (lower, upper))
 
 
+def integrator_phases(ladder):
+    """Phase error in mrad of each integrator of resonator A at 50 MHz, X1 to X2 and X2 to X1.
+
+    The error is the angle of Y21 (and Y12) from the real axis, positive when the feed-forward
+    capacitance left after the Hughes compensation leads the transconductance.
+    """
+    omega = 2 * np.pi * CENTRE
+    block = ladder.resonators["xa"]
+    return {f"phase_{name}_mrad": 1e3 * np.arctan(omega * block.c[row, column] / block.g[row, column])
+            for name, (row, column) in (("x1x2", (1, 0)), ("x2x1", (0, 1)))}
+
+
 def figures(ladder, tone_v=TONE_V):
     network = ladder.network()
     result = {f"model_{name}": value for name, value in response_figures(network).items()}
+    result.update({f"model_{name}": value for name, value in integrator_phases(ladder).items()})
     result["model_noise_uv"] = noise_uv(ladder)
     result["model_im3_dbc"] = im3(ladder, tone_v)
     return result

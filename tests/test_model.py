@@ -10,7 +10,7 @@ from scipy.signal import cheby1, freqs
 import model
 import model.__main__ as command
 from model import records
-from model.analysis import NOISE_BAND, im3, response_figures
+from model.analysis import NOISE_BAND, im3, integrator_phases, response_figures
 from model.ladder import FIXED_LOAD, NODES, UNITS, Ladder
 from model.montecarlo import run, spread
 from model.network import INPUT, Network, im3_dbc, integrated, output_noise, third_order
@@ -22,7 +22,8 @@ TT = CASES / "model_params_tt.txt"
 IDEAL = CASES / "model_params_ideal.txt"
 FIGURE = re.compile(r"^\w+ = \S+$")
 NAMES = ["model_fc_mhz", "model_bw_mhz", "model_ripple_db", "model_atten40_db", "model_atten60_db",
-         "model_gain_db", "model_gd_ns", "model_noise_uv", "model_im3_dbc"]
+         "model_gain_db", "model_gd_ns", "model_phase_x1x2_mrad", "model_phase_x2x1_mrad", "model_noise_uv",
+         "model_im3_dbc"]
 
 # the ideal ladder of the architecture, and how close the model must come to it
 IDEAL_FIGURES = {"fc_mhz": (50.00, 0.01), "bw_mhz": (4.995, 0.005), "atten40_db": (39.2, 0.1),
@@ -390,6 +391,22 @@ def test_records_refuse(tmp_path, capsys):
         records.main(["noise", "--out", str(tmp_path), str(TT)])
     failed, _, err = run_command(records, ["montecarlo", "--nominal", TT, "--out", tmp_path / "mc.csv", TT], capsys)
     assert failed and "at least 2" in err
+
+
+# integrator phase
+
+# the ideal Y21 is -2.68 mS and Y12 +2.68 mS: 14.6 fF at 50 MHz is 1.712 mrad, 29.3 fF 3.435 mrad
+@pytest.mark.parametrize("c21, c12, x1x2, x2x1", [
+    (0.0, 0.0, 0.0, 0.0),
+    (-14.6, 29.3, 1.712, 3.435),
+    (29.3, -14.6, -3.435, -1.712),
+])
+def test_integrator_phases(c21, c12, x1x2, x2x1):
+    params = read_params(IDEAL)
+    params.update(res_c21_ff=c21, res_c12_ff=c12)
+    phases = integrator_phases(ideal(params))
+    assert phases["phase_x1x2_mrad"] == pytest.approx(x1x2, abs=1e-3)
+    assert phases["phase_x2x1_mrad"] == pytest.approx(x2x1, abs=1e-3)
 
 
 # parameter files
