@@ -27,12 +27,13 @@ let bw = (fhi - flo) / 1e6
 let a40 = gain_peak - hdb[0]
 let a60 = gain_peak - hdb[800]
 meas ac g50 find hdb at=50e6
+let delay_ns = -deriv(cph(h)) / (2 * pi) * 1e9
 let freq_mhz = real(frequency) / 1e6
 let gain_db = hdb
 setscale freq_mhz
 set wr_singlescale
 set wr_vecnames
-wrdata response.dat gain_db
+wrdata response.dat gain_db delay_ns
 
 * ripple: peak to valley between the outermost maxima of the passband
 let first = -1

@@ -22,5 +22,13 @@ let df = 5e6 / 100
 let power = (mean(density) * 101 - (density[0] + density[100]) / 2) * df
 let vn = sqrt(power) * 1e6
 echo "vn_uv = $&vn"
+
+* density curve
+let freq_mhz = real(frequency) / 1e6
+let density_nv = onoise_spectrum * 1e9
+setscale freq_mhz
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat density_nv
 .endc
 .end
