@@ -5,13 +5,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/ladder_bpf.sim
 GDS := build/gds/resonator.gds
 
-.PHONY: sim check test signoff pending gds layout_png im3-breakdown crossings clean
+.PHONY: sim check test signoff pending gds layout_png datasheet im3-breakdown crossings clean FORCE
 
 # main job: filter response and transient at the typical corner
 sim: $(GDS)
 	$(SIGNOFF) sim signoff/ladder_bpf.toml filter_ac --corner tt --samples 0
 	$(SIGNOFF) sim signoff/ladder_bpf.toml filter_tran --corner tt
-	PYTHONPATH=. $(PYTHON) tools/plot_response.py $(SIM).filter_ac/spec/filter_ac/tt/response.dat --out build/response.png
+	PYTHONPATH=. $(PYTHON) tools/plot_response.py $(SIM).filter_ac --corners tt --out build/response.png
 
 check: test signoff pending
 
@@ -31,6 +31,45 @@ layout_png: doc/resonator_layout.png
 
 doc/resonator_layout.png: $(GDS) tools/layout_png.py
 	$(LAYOUT_PYTHON) tools/layout_png.py $(GDS) --out $@
+
+# datasheet curves and tables from the outputs of a sign-off run
+RUN ?= build/signoff/ladder_bpf
+RUN_NAME ?= sign-off run in $(RUN)
+RECORDS ?= build/records
+NOISE_RECORDS = $(wildcard $(RECORDS)/noise_*.csv)
+IM3_RECORDS = $(wildcard $(RECORDS)/im3_*.csv)
+DATASHEET_PY = PYTHONPATH=. $(PYTHON)
+CURVES := doc/datasheet_response.png doc/datasheet_delay.png doc/datasheet_test_mode.png \
+  doc/datasheet_tuning.png doc/datasheet_noise.png doc/datasheet_im3.png
+
+datasheet: $(CURVES) doc/datasheet_results.rst doc/datasheet_power.rst
+
+# regenerated every time, because the run folder changes under a fixed name
+doc/datasheet_response.png: FORCE
+	$(DATASHEET_PY) tools/plot_response.py $(RUN) --run-name "$(RUN_NAME)" --out $@
+
+doc/datasheet_delay.png: FORCE
+	$(DATASHEET_PY) tools/plot_response.py $(RUN) --delay --run-name "$(RUN_NAME)" --out $@
+
+doc/datasheet_test_mode.png: FORCE
+	$(DATASHEET_PY) tools/plot_test_mode.py $(RUN) --run-name "$(RUN_NAME)" --out $@
+
+doc/datasheet_tuning.png: FORCE
+	$(DATASHEET_PY) tools/plot_tuning.py $(RUN) --run-name "$(RUN_NAME)" --out $@
+
+doc/datasheet_noise.png: FORCE
+	$(DATASHEET_PY) tools/plot_noise.py $(RUN) --run-name "$(RUN_NAME)" --out $@ $(if $(NOISE_RECORDS),--model $(NOISE_RECORDS))
+
+doc/datasheet_im3.png: FORCE
+	$(DATASHEET_PY) tools/plot_im3.py $(RUN) --run-name "$(RUN_NAME)" --out $@ $(if $(IM3_RECORDS),--model $(IM3_RECORDS))
+
+doc/datasheet_results.rst: FORCE
+	$(DATASHEET_PY) tools/datasheet_table.py $(RUN) --run-name "$(RUN_NAME)" --out $@
+
+doc/datasheet_power.rst: FORCE
+	$(DATASHEET_PY) tools/power_table.py $(RUN) --run-name "$(RUN_NAME)" --out $@
+
+FORCE:
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -1,38 +1,38 @@
-"""Filter response plot from the response.dat that the filter_ac bench writes."""
 import argparse
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-
-from measure.data import fail, read
+from curves import COLOURS, axes, save
+from measure.data import read
+from run_data import CORNERS, RunError, corner_folder, fail
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="plot_response")
-    parser.add_argument("data", nargs="+", help="response.dat files, one per corner folder")
+    parser = argparse.ArgumentParser(prog="plot_response", description="filter_ac gain or group delay at each corner")
+    parser.add_argument("run", help="sign-off run folder, the one that holds spec/")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--title", default="filter_ac, extracted resonator")
+    parser.add_argument("--delay", action="store_true", help="group delay in place of gain")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--run-name", default="")
     args = parser.parse_args(argv)
 
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for path in args.data:
+    column, label = ("delay_ns", "group delay (ns)") if args.delay else ("gain_db", "gain (dB)")
+    figure, axis = axes()
+    for corner in args.corners.split(","):
         try:
-            freq, gain = read(path, "freq_mhz", "gain_db")
-        except (OSError, ValueError) as error:
+            path = corner_folder(args.run, "filter_ac", corner) / "response.dat"
+            freq, values = read(path, "freq_mhz", column)
+        except (RunError, OSError, ValueError) as error:
             fail(f"plot_response: {error}")
-        corner = path.rstrip("/").split("/")[-2]
-        axis.plot(freq, gain, label=corner, linewidth=1)
+        axis.plot(freq, values, label=corner, color=COLOURS.get(corner), linewidth=1)
 
     axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("gain (dB)")
-    axis.set_ylim(-60, 0)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8)
-    axis.set_title(args.title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(args.out)
+    axis.set_ylabel(label)
+    axis.set_xlim(40, 60)
+    if args.delay:
+        axis.set_ylim(bottom=0)
+    else:
+        axis.set_ylim(-60, 0)
+    title = "filter_ac group delay" if args.delay else "filter_ac response"
+    save(figure, axis, args.out, f"{title}, extracted resonator\n{args.run_name or args.run}")
 
 
 if __name__ == "__main__":

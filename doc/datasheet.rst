@@ -1,0 +1,267 @@
+issladderfilter datasheet
+=========================
+
+issladderfilter is a 50 MHz bandpass filter with a 5 MHz bandwidth for the SKY130 process
+(sky130A). It realises a sixth-order Butterworth response as a fully differential gm-C leapfrog
+ladder of three equal gyrator resonators, and serves as the anti-alias stage in front of an
+undersampling ADC. The integrators are Nauta inverter transconductors with Hughes feed-forward
+compensation of their Cgd. Two tuning pins set the centre frequency and the Q after manufacture,
+and a test mode brings the first resonator's amplitude out as a DC level for the production tester.
+
+Block diagram
+-------------
+
+::
+
+                +---------+      +---------+      +---------+
+    INP/INN --->| 2 units |--->  |  res A  |<---->|  res B  |<---->|  res C  |---> OUTP/OUTN
+      (2 pF,    +---------+      | X1 | X2 |      | X1 | X2 |      | X1 | X2 |     (C.X1)
+       20 kohm)                  +---------+      +---------+      +---------+
+                                  term 2u          couplings:       term 2u
+                                  detector         1 unit in,       dummy detector
+                                  switch (off)     2 units out      switch SHORT_C
+                                                   switch SHORT_B
+    bias: NBIAS (follower sinks), VCM (replica inverter on VTUNE_F)
+
+Each resonator is two Nauta integrators in a loop with a floating MIM pair on each of its nodes.
+The outer node X1 carries the couplings, the terminations and the test switch, and on resonator A
+the detector. The output is taken directly from resonator C's X1. Every inverter in the filter is
+one finger of nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um, so every coupling and termination
+ratio is a finger count. The input transconductor equals the termination, which gives a passband
+gain of -6.02 dB and keeps the swing on every node at half the input.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 20 50
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - INP, INN
+     - input
+     - AC coupled
+     - Differential input through 2 pF per side, biased at VCM through 20 kohm.
+   * - OUTP, OUTN
+     - output
+     - VCM within 0.1 V
+     - Differential output, resonator C's outer node. Capacitive load only.
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - Followers, bias, test switches and detector.
+   * - VTUNE_F
+     - supply
+     - 1.30 to 1.98 V
+     - Frequency tuning. Supplies the main inverters of every transconductor.
+   * - VTUNE_Q
+     - supply
+     - 1.30 to 1.98 V
+     - Q tuning. Supplies the common-mode inverters of every integrator.
+   * - VSS
+     - ground
+     - 0 V
+     -
+   * - SHORT_B, SHORT_C
+     - input
+     - 0 or VDD
+     - Test mode. Asserted high, each shorts the outer node of resonator B or C.
+   * - DETP, DETN
+     - output
+     - DC
+     - Detector level and its reference. DETP minus DETN grows with resonator A's amplitude.
+
+VTUNE_Q needs no sequencing against VTUNE_F. The common modes stay clear of a latch anywhere in
+the square of both pins over their ranges (row ``pin_square_latch``).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - VTUNE_F, VTUNE_Q, as set by the tuning
+     - 1.30
+     -
+     - 1.98
+     - V
+   * - Input amplitude, each of two tones
+     -
+     - 100
+     -
+     - mV peak differential
+   * - Source impedance, each side
+     -
+     - 50
+     -
+     - ohm
+   * - Output load, each side
+     -
+     - 100
+     -
+     - fF
+
+The electrical characteristics are given at the five corners of the specification, which pair
+slow transistors with high resistors and capacitors and fast transistors with low ones. The source
+impedance and the load are those of the testbenches, the load being the input of the ADC's driver
+and its wiring.
+
+Tuning
+------
+
+The filter must be tuned before use, because every transconductor's gm and every node's loss move
+with process, supply and temperature. Tuning follows the first step of Dishal's method. It has a
+frequency step and a Q step, and both are run twice.
+
+Frequency step in test mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. SHORT_B and SHORT_C are asserted. Resonator A then stands alone between its input
+   transconductor and its termination.
+2. VTUNE_Q is held at VTUNE_F plus the offset of the last Q step (zero on the first pass).
+3. A tone of 100 mV peak differential is stepped from 47 to 53 MHz in 1 MHz steps. At each step
+   DETP minus DETN is read after 300 ns of settling and averaged over the next 200 ns, less its
+   value with no tone.
+4. A parabola through the largest level and its two neighbours gives the frequency of the peak.
+   VTUNE_F is bisected until that peak lies at 50 MHz. A peak below 50 MHz calls for a higher
+   VTUNE_F.
+
+Q step in normal mode
+~~~~~~~~~~~~~~~~~~~~~
+
+1. SHORT_B and SHORT_C are released.
+2. The offset of VTUNE_Q from VTUNE_F is bisected over -0.20 to +0.20 V until the gain at 50 MHz
+   is -6.02 dB. A higher VTUNE_Q adds loss to every node and lowers the gain.
+3. The phase is also read at 49.9 and 50.1 MHz. A negative group delay counts as too little loss,
+   because a setting with negative loss gives the same magnitude as its mirror with positive loss.
+
+The single Q pin sets the average loss of the three resonators, and the assembled filter's gain at
+50 MHz measures that average. Resonator A's own Q after this step is checked by the row
+``resonator_q``.
+
+Tuning in the testbenches
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The testbenches run the same search in benches/tune.inc before every measurement. It bisects
+VTUNE_F in 12 steps over 1.10 to 2.10 V and the offset in 10 steps, and it checks every node's
+common mode against VCM on every trial, which a tester cannot see. In the VTUNE_F step the
+testbenches take the peak from an AC analysis of resonator A's outer node and not from the
+detector. The test_mode bench then reads the detector at that tuning, so the row ``test_peak``
+shows how far the detected peak lies from 50 MHz when the small-signal peak is there. A search that closes the
+loop through the detector has not been simulated. The testbenches also take the -6.02 dB from the
+gates of the input units, behind the coupling capacitors, and a tester measuring from INP and INN
+sees the loss of the input network as well.
+
+Electrical characteristics
+--------------------------
+
+Every figure in the table comes from the sign-off run named in its caption, after each
+testbench's own tuning search. The limits are the specification's, and rows with a limit at some
+corners only are marked so. Typical is the tt corner, and worst is the figure closest to or
+furthest beyond a limit, at a corner or in one of the 20 mismatch samples at tt. The source column
+says what was simulated. Every filter testbench simulates the resonator as extracted from its
+layout (capacitance only) and the other blocks as schematics. The block benches of the integrator
+and the unit measure a schematic block at the tuning that the extracted filter needs, and the test
+switch is simulated on its own as a schematic. Rows with the source "model" come from the Python
+model of the filter. A missed row stands in the open items of the sign-off with its reason, except
+the stretch row, which gates nothing. The note "Two-tone intermodulation" covers IM3 and the note "Tuning margin" covers the margins of
+the tuning pins.
+
+.. include:: datasheet_results.rst
+
+Power
+-----
+
+Power is taken from a transient of the whole filter after its tuning, from VDD and both tuning
+pins. The specification sets its limit at the typical corner only. The slow corner tunes VTUNE_F
+high and every finger's current rises with it, so the supply must be sized for the largest figure
+in the table.
+
+.. include:: datasheet_power.rst
+
+Resonator layout
+----------------
+
+The resonator is drawn by a klayout.db script. The two integrators sit side by side as mirror
+images, with each node's MIM pair (two cap_mim_m3_1 halves in antiparallel) above and below its
+integrator. The cell is 140.25 x 103.59 um. The note "Resonator layout" gives the floorplan, the
+matching and the extracted node capacitance.
+
+.. image:: resonator_layout.png
+
+Characteristic curves
+---------------------
+
+Every curve is drawn by ``make datasheet`` from the outputs of a sign-off run, which its title
+names, and is taken after the testbench's own tuning search at each of the five corners.
+
+Response
+~~~~~~~~
+
+Gain from the gates of the input units to the output (filter_ac, extracted resonator). The curves
+of the five corners lie on top of each other because each corner is tuned on its own.
+
+.. image:: datasheet_response.png
+
+Group delay
+~~~~~~~~~~~
+
+Group delay from the phase of the same response (filter_ac, extracted resonator). A negative value
+at 50 MHz would mean negative loss, which the magnitude alone cannot show.
+
+.. image:: datasheet_delay.png
+
+Test mode
+~~~~~~~~~
+
+Detector level DETP minus DETN against the tone frequency with SHORT_B and SHORT_C asserted
+(test_mode, extracted resonator). The crosses mark the parabolic peak that the row ``test_peak``
+holds.
+
+.. image:: datasheet_test_mode.png
+
+Tuning voltages
+~~~~~~~~~~~~~~~
+
+VTUNE_F and VTUNE_Q that the search found at each corner (filter_ac, extracted resonator), against
+the pins' range and the 50 mV margin that the rows ``tune_f_margin`` and ``tune_q_margin`` keep
+from each end.
+
+.. image:: datasheet_tuning.png
+
+Output noise
+~~~~~~~~~~~~
+
+Differential output noise density over the band that the row ``noise`` integrates (filter_noise,
+.noise, extracted resonator). Where the model's records are present, the model's density from 40 to
+60 MHz is drawn dashed.
+
+.. image:: datasheet_noise.png
+
+Intermodulation
+~~~~~~~~~~~~~~~
+
+Third-order intermodulation against the amplitude of each of two tones at 49.5 and 50.5 MHz. The
+points are filter_im3 at 100 mV per tone on the extracted resonator, and the dashed lines, where
+present, are the model's sweep. The line marks the specification's limit.
+
+.. image:: datasheet_im3.png

@@ -8,6 +8,10 @@ transconductance of every integrator and unit, and VTUNE_Q sets the loss of ever
 A Dishal test mode shorts resonators B and C and reads resonator A's amplitude out through a
 full-wave detector as a DC level.
 
+The [datasheet](doc/datasheet.rst) is the reference for users of the IP: ports, operating
+conditions, the tuning procedure, the electrical characteristics of the last sign-off run and the
+characteristic curves.
+
 ## Block diagram
 
 ```
@@ -178,6 +182,12 @@ Two commands do all the work on a fresh machine:
 
 `make gds` writes build/gds/resonator.gds alone, and `make layout_png` redraws doc/resonator_layout.png
 from it. `make sim` and `make check` build the GDS first.
+
+`make datasheet RUN=folder RUN_NAME="CI run of commit ..."` redraws the datasheet's curves
+(doc/datasheet_*.png) and writes its tables (doc/datasheet_results.rst, doc/datasheet_power.rst)
+from the outputs of a sign-off run. RUN defaults to build/signoff/ladder_bpf, which `make check`
+leaves, and the model's records in build/records/ (noise_CORNER.csv, im3_CORNER.csv) are added to
+the noise and IM3 curves where they exist. `make check` does not draw them.
 
 `.ci/run` installs what these use and calls `make check`.
 
