@@ -5,13 +5,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/ladder_bpf.sim
 GDS := build/gds/resonator.gds
 
-.PHONY: sim check test signoff pending gds layout_png im3-breakdown crossings model-records model-montecarlo clean
+.PHONY: sim check test signoff pending gds layout_png datasheet im3-breakdown crossings model-records model-montecarlo clean FORCE
 
 # main job: filter response and transient at the typical corner
 sim: $(GDS)
 	$(SIGNOFF) sim signoff/ladder_bpf.toml filter_ac --corner tt --samples 0
 	$(SIGNOFF) sim signoff/ladder_bpf.toml filter_tran --corner tt
-	PYTHONPATH=. $(PYTHON) tools/plot_response.py $(SIM).filter_ac/spec/filter_ac/tt/response.dat --out build/response.png
+	PYTHONPATH=. $(PYTHON) tools/plot_response.py $(SIM).filter_ac --corners tt --out build/response.png
 
 check: test signoff pending
 
@@ -32,6 +32,46 @@ layout_png: doc/resonator_layout.png
 doc/resonator_layout.png: $(GDS) tools/layout_png.py
 	$(LAYOUT_PYTHON) tools/layout_png.py $(GDS) --out $@
 
+# datasheet curves and tables from the outputs of a sign-off run
+RUN ?= build/signoff/ladder_bpf
+RUN_NAME ?= sign-off run in $(RUN)
+RECORDS ?= build/records
+CORNERS := tt ss_hot ff_cold sf_cold fs_hot
+NOISE_RECORDS = $(foreach corner,$(CORNERS),$(RECORDS)/noise_$(corner).csv)
+IM3_RECORDS = $(foreach corner,$(CORNERS),$(RECORDS)/im3_$(corner).csv)
+DATASHEET_PY = PYTHONPATH=. $(PYTHON)
+CURVES := doc/datasheet_response.png doc/datasheet_delay.png doc/datasheet_test_mode.png \
+  doc/datasheet_tuning.png doc/datasheet_noise.png doc/datasheet_im3.png
+
+datasheet: $(CURVES) doc/datasheet_results.rst doc/datasheet_power.rst
+
+# regenerated every time, because the run folder changes under a fixed name
+doc/datasheet_response.png: FORCE
+	$(DATASHEET_PY) tools/plot_response.py $(RUN) --run-name "$(RUN_NAME)" --out $@
+
+doc/datasheet_delay.png: FORCE
+	$(DATASHEET_PY) tools/plot_response.py $(RUN) --delay --run-name "$(RUN_NAME)" --out $@
+
+doc/datasheet_test_mode.png: FORCE
+	$(DATASHEET_PY) tools/plot_test_mode.py $(RUN) --run-name "$(RUN_NAME)" --out $@
+
+doc/datasheet_tuning.png: FORCE
+	$(DATASHEET_PY) tools/plot_tuning.py $(RUN) --run-name "$(RUN_NAME)" --out $@
+
+doc/datasheet_noise.png: model-records FORCE
+	$(DATASHEET_PY) tools/plot_noise.py $(RUN) --run-name "$(RUN_NAME)" --out $@ --model $(NOISE_RECORDS)
+
+doc/datasheet_im3.png: model-records FORCE
+	$(DATASHEET_PY) tools/plot_im3.py $(RUN) --run-name "$(RUN_NAME)" --out $@ --model $(IM3_RECORDS)
+
+doc/datasheet_results.rst: FORCE
+	$(DATASHEET_PY) tools/datasheet_table.py $(RUN) --run-name "$(RUN_NAME)" --out $@
+
+doc/datasheet_power.rst: FORCE
+	$(DATASHEET_PY) tools/power_table.py $(RUN) --run-name "$(RUN_NAME)" --out $@
+
+FORCE:
+
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -49,18 +89,16 @@ crossings: $(GDS)
 
 # records with the model, outside CI: its parameters at the five corners come from the model
 # bench of a sign-off run (RUN), the mismatch spread from the model bench over 20 samples
-RUN ?= build/signoff/ladder_bpf
-CORNERS := tt ss_hot ff_cold sf_cold fs_hot
 MODEL_PARAMS = $(foreach corner,$(CORNERS),$(corner)=$(RUN)/spec/model/$(corner)/params.txt)
 
 model-records:
-	$(PYTHON) -m model.records im3 --out build/records $(MODEL_PARAMS)
-	$(PYTHON) -m model.records noise --out build/records $(MODEL_PARAMS)
+	$(PYTHON) -m model.records im3 --out $(RECORDS) $(MODEL_PARAMS)
+	$(PYTHON) -m model.records noise --out $(RECORDS) $(MODEL_PARAMS)
 
 model-montecarlo: $(GDS)
 	$(SIGNOFF) sim records/model_mismatch.toml model --corner tt --samples 20 -j 3 --out build/model_mismatch
 	$(PYTHON) -m model.records montecarlo --nominal build/model_mismatch/spec/model/tt/params.txt \
-	  --out build/records/montecarlo.csv build/model_mismatch/spec/model/tt_sample_*/params.txt
+	  --out $(RECORDS)/montecarlo.csv build/model_mismatch/spec/model/tt_sample_*/params.txt
 
 clean:
 	rm -rf build
