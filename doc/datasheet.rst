@@ -179,10 +179,11 @@ testbench's own tuning search. The limits are the specification's, and rows with
 corners only are marked so. Typical is the tt corner, and worst is the figure closest to or
 furthest beyond a limit, at a corner or in one of the 20 mismatch samples at tt. The source column
 says what was simulated. Every filter testbench simulates the resonator as extracted from its
-layout (capacitance only) and the other blocks as schematics. The block benches of the integrator
-and the unit measure a schematic block at the tuning that the extracted filter needs, and the test
-switch is simulated on its own as a schematic. Rows with the source "model" come from the Python
-model of the filter. A missed row stands in the open items of the sign-off with its reason, except
+layout (capacitance only) and the other blocks as schematics. The integrator's bench and the unit
+figures of filter_ac measure schematic blocks beside the filter at the tuning that the extracted
+filter needs, and the test switch is simulated on its own as a schematic. The model rows compare
+the Python model of the filter, on block parameters taken at the same tuning, with the extracted
+filter. A missed row stands in the open items of the sign-off with its reason, except
 the stretch row, which gates nothing. The note "Two-tone intermodulation" covers IM3 and the note "Tuning margin" covers the margins of
 the tuning pins.
 

@@ -77,9 +77,9 @@ resonator after that.
    * - R8
      - A dead or reversed detector can still put its maximum near 50 MHz.
      - Serious
-     - The readout fails unless the largest level lies inside the sweep, the curvature is
-       negative, both end levels are at least 2 dB down and the peak level exceeds 2 mV. The level
-       with no tone is subtracted first.
+     - The readout fails unless the largest level lies inside the sweep and the curvature is
+       negative. Rows hold both end levels at least 2 dB down and the peak level above 2 mV. The
+       level with no tone is subtracted first.
      - test_mode at every corner (rows test_peak, test_peak_level and test_edge), and the
        measurement's tests with flat, reversed and dead detectors. The planted unbiased detector
        is case F1.
@@ -87,9 +87,9 @@ resonator after that.
      - A model fed a tuned frequency agrees with the transistors by construction.
      - Serious
      - The model takes block parameters at the search's pin voltages, never a frequency.
-     - Not built yet: the model and its bench are in the pending list. The planted Hughes fault
-       (case F2) moves the Cff residue of the ota bench, one of the block parameters that the model
-       is to take.
+     - The model bench (row model_fc at tt, stretch row model_fc_corners at every corner) runs the
+       search, then the blocks at the pins and node common modes it found. The planted Hughes
+       fault (case F2) moves the model's integrator phase figures.
    * - R10
      - The Hughes capacitor is in depletion and spreads about 16% over corners.
      - Minor
@@ -206,17 +206,15 @@ resonator after that.
        with almost no level.
      - Serious
      - Planted as tests/faults/detector_unbiased.patch. The peak level falls to 0.47 mV at tt and
-       1.13 mV at ff_cold, below the 2 mV of row test_peak_level. measure.peak exits with an error
-       when a limit is missed, and signoff does not count a bench error as a caught fault, so the
-       patch has no [[fault]] entry yet (note "Planted faults").
-     - test_mode at tt and ff_cold on a patched copy. The planted detector fault stays in the
-       pending list.
+       1.13 mV at ff_cold, below the 2 mV of row test_peak_level (note "Planted faults").
+     - row test_peak_level, and the fault entry detector_unbiased.
    * - F2
      - A Hughes capacitor tied to the follower of its own phase adds to the main pair's Cgd instead
        of cancelling it, and LVS cannot see the slip when the layout carries it too.
      - Serious
      - Row integrator_phase holds the integrator's phase at 50 MHz within 2 mrad. Planted in the
-       schematic and the layout script alike, it gives -2.36 mrad at tt and -2.59 mrad at ff_cold
-       (note "Planted faults").
+       schematic and the layout script alike, it gives -2.36 mrad at tt and -2.59 mrad at ff_cold,
+       and it turns the model's integrator phases from +0.88 and +0.34 mrad to -1.75 and
+       -2.27 mrad at tt (note "Planted faults").
      - row integrator_phase (ota bench), and the fault tests/faults/hughes_own_phase.patch, built
        with ``make -B build/gds/resonator.gds``.

@@ -45,6 +45,25 @@ with "*" are comments, and unknown names are skipped. Any other line, a missing 
    * - res_k3_IJ_ua, unit_k3_21_ua, unit_k3_22_ua
      - cubic coefficient of the DC current into port I against the voltage on port J, uA/V^3
 
+Model bench
+-----------
+
+The bench model in signoff/ladder_bpf.toml is a command bench (model/bench.py) with the resonator,
+nauta_ota, gm_unit, dishal_switch, rectifier and bias cells. At each corner it runs two ngspice
+decks through the sign-off header and netlist, so the resonator is the extracted one:
+
+1. benches/filter_ac.sp, the transistor filter: the tuning search, then the response. It gives the
+   pins (vtune_f, vtune_q), the mean common mode of the three X1 nodes and of the three X2 nodes
+   (x1_cm_v, x2_cm_v) and the transistors' centre frequency (transistor_fc_mhz).
+2. benches/model_blocks.sp at those pins, with every port held on the common mode of its nodes.
+   Its figures are written to params.txt in the run folder.
+
+The model then reads params.txt, and the bench prints fc_err_pct, the distance of the model's centre
+frequency from the transistors' in percent of the latter, and the model's figures. Row model_fc
+holds fc_err_pct within 1% at tt, and the stretch row model_fc_corners prints it at every corner.
+The bench fails when a deck exits with an error, prints an ngspice error or leaves out a figure
+that the next step needs.
+
 Figures
 -------
 
@@ -56,6 +75,9 @@ Figures
    * - model_fc_mhz, model_bw_mhz, model_ripple_db, model_atten40_db, model_atten60_db, model_gain_db, model_gd_ns
      - as filter_ac defines them, from v(C.X1) / vG on a 2.5 kHz grid with the -3 dB edges solved
        for
+   * - model_phase_x1x2_mrad, model_phase_x2x1_mrad
+     - phase error of resonator A's integrators at 50 MHz, the angle of Y21 and Y12 from the real
+       axis, positive when the feed-forward residue leads
    * - model_noise_uv
      - output noise from 47.5 to 52.5 MHz, 101 points by the trapezoid rule
    * - model_im3_dbc

@@ -60,7 +60,7 @@ def test_limits_typical_source_and_status(tmp_path):
     assert table["band_mismatch"]["typical"] == "5.000"
     assert table["band"]["source"] == "extracted resonator"
     assert table["missed"]["source"] == "schematic"
-    assert table["model_row"]["source"] == "model"
+    assert table["model_row"]["source"] == "model against extracted resonator"
     assert (table["missed"]["worst"], table["missed"]["where"], table["missed"]["status"]) == ("25.00", "tt", "missed")
     assert table["missed_stretch"]["status"] == "missed (stretch)"
     assert (table["model_row"]["worst"], table["model_row"]["status"]) == ("", "not measured")

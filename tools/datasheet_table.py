@@ -16,9 +16,13 @@ SOURCES = {
     "test_mode": "extracted resonator",
     "pin_grid": "extracted resonator",
     "ota": "schematic blocks, extracted resonator",
-    "unit": "schematic blocks, extracted resonator",
     "switch": "schematic",
-    "model": "model",
+    "model": "model against extracted resonator",
+}
+
+# figures of a filter bench that come from the schematic blocks beside the filter
+FIGURE_SOURCES = {
+    "filter_ac.gm_ratio": "schematic blocks, extracted resonator",
 }
 
 
@@ -93,7 +97,8 @@ def table(config, values, run_name):
             raise RunError(f"row {name} has no values in the run")
         if row.get("stretch"):
             status += " (stretch)"
-        lines.append([f"``{name}``", row.get("about", ""), limit_text(row), *cells, SOURCES[bench], status])
+        source = FIGURE_SOURCES.get(row["figure"], SOURCES[bench])
+        lines.append([f"``{name}``", row.get("about", ""), limit_text(row), *cells, source, status])
 
     header = ["Row", "Parameter", "Limit", "Typical (tt)", "Worst", "Where", "Source", "Status"]
     text = [f".. list-table:: Electrical characteristics, {run_name}", "   :header-rows: 1",

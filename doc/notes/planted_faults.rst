@@ -44,6 +44,38 @@ currents into OUTP and OUTN are alike and drop out of the differential output, s
 the fault is exactly the main pair's feed-forward capacitance (cff_main_ff, 34.50 fF at tt) with the
 opposite sign. The filter's tuning moved by less than 1 mV on VTUNE_F and about 3 mV on VTUNE_Q.
 
+The model reads the slip through the extracted resonator. ``signoff sim signoff/ladder_bpf.toml
+model --corner tt`` on a clone with the patch applied and the layout redrawn, against the same
+command on the unpatched project (commit 9ed4b87's design):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure or parameter at tt
+     - Without the fault
+     - With the fault
+   * - model_phase_x1x2_mrad
+     - +0.88
+     - -1.75
+   * - model_phase_x2x1_mrad
+     - +0.34
+     - -2.27
+   * - res_c21_ff, res_c12_ff (feed-forward residue)
+     - -12.9, +5.0
+     - +25.7, -33.4
+   * - res_g11_us (node conductance at the found pins)
+     - -35.4
+     - -23.4
+   * - model_fc_mhz, fc_err_pct
+     - 49.992, 0.007
+     - 49.996, 0.005
+
+The slip's phase error takes loss out of every resonator. The Q search gives it back by raising
+VTUNE_Q by about 4 mV, which adds about 12 uS to each node's own conductance, so the model's response
+and its agreement with the transistors hardly move. The
+integrator phases and the residues in the parameter file are the figures that show the slip.
+
+
 Unbiased detector sink
 ----------------------
 tests/faults/detector_unbiased.patch puts the gate of the detector's sink xsink_p on VSS in place
@@ -68,13 +100,16 @@ of NBIAS in cells/rectifier.spice, so the rectifying pair's source node carries 
      - 6.59
      - 5.77
 
-The peak level is below the 2 mV of row test_peak_level at both corners. measure.peak holds the same
-limit, prints its figures and then exits with an error, and signoff takes a bench that exits with
-an error as a run that could not be judged. A row that could not be judged is no caught fault, so
-the patch is not listed as a [[fault]] yet.
+The peak level is below the 2 mV of row test_peak_level at both corners. measure.peak first held
+the same limit itself and exited with an error, which signoff takes as a run that could not be
+judged and so not as a caught fault. measure.peak now prints its figures and leaves the limits to
+the rows, and fails only when no peak can be read (the largest level at an end of the sweep, a
+curvature that is not negative, or a level with no dB value). The fault entry detector_unbiased
+fails spec:test_peak_level.
 
 The other detector slip, DETP and DETN swapped at xdet, makes every level negative. The largest
-level then lies at the end of the sweep, and measure.peak stops before it prints a figure. Note that
-ngspice's compose reads a list of negative numbers as one difference, so the test_mode deck wrote
-the sum of the seven levels for every tone in that run (-33.4 mV at tt, -39.2 mV at ff_cold). That
-slip is not planted.
+level then lies at the end of the sweep, and measure.peak stops before it prints a figure, so the
+row could not be judged and that slip is not planted. The run showed a defect of the test_mode deck
+as well: ngspice's compose read the list of negative levels as one difference, so the deck wrote the
+sum of the seven levels for every tone (-33.4 mV at tt, -39.2 mV at ff_cold). The deck now keeps
+the levels in a list variable and fills the vector element by element.
