@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 
 import numpy as np
@@ -8,8 +7,9 @@ from measure import im3, im3_parts, peak, ringdown, tran
 from measure.data import read
 from measure.tones import mean, tone
 
+from helpers import run_command as run
+
 CASES = Path(__file__).parent / "cases"
-FIGURE = re.compile(r"^\w+ = \S+$")
 
 
 # helpers
@@ -21,20 +21,6 @@ def write(path, **columns):
     header = " " + " ".join(f"{name:<15}" for name in names)
     np.savetxt(path, table, fmt=" % .8e", delimiter="", header=header, comments="")
     return path
-
-
-def run(module, argv, capsys):
-    """Exit status, figures and stderr of one CLI call."""
-    try:
-        module.main([str(arg) for arg in argv])
-        failed = False
-    except SystemExit as exit:
-        failed = exit.code not in (0, None)
-    out, err = capsys.readouterr()
-    lines = out.splitlines()
-    assert all(FIGURE.match(line) for line in lines), out
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
-    return failed, figures, err
 
 
 def cosine(t, amplitude, freq, phase=0.0):

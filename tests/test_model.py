@@ -17,10 +17,11 @@ from model.network import INPUT, Network, im3_dbc, integrated, output_noise, thi
 from model.params import REQUIRED, ParameterError, read_params
 from model.tuning import TuningError, tune
 
+from helpers import run_command
+
 CASES = Path(__file__).parent / "cases"
 TT = CASES / "model_params_tt.txt"
 IDEAL = CASES / "model_params_ideal.txt"
-FIGURE = re.compile(r"^\w+ = \S+$")
 NAMES = ["model_fc_mhz", "model_bw_mhz", "model_ripple_db", "model_atten40_db", "model_atten60_db",
          "model_gain_db", "model_gd_ns", "model_phase_x1x2_mrad", "model_phase_x2x1_mrad", "model_noise_uv",
          "model_im3_dbc"]
@@ -40,19 +41,6 @@ EDGE = np.sqrt(10 ** 0.3 - 1)
 
 def ideal(params=None, table=UNITS):
     return Ladder.from_params(params or read_params(IDEAL), fixed_load=0, table=table)
-
-
-def run_command(module, argv, capsys):
-    """Exit status, figures and stderr of one CLI call."""
-    try:
-        module.main([str(arg) for arg in argv])
-        failed = False
-    except SystemExit as exit:
-        failed = exit.code not in (0, None)
-    out, err = capsys.readouterr()
-    lines = out.splitlines()
-    assert all(FIGURE.match(line) for line in lines), out
-    return failed, {name: float(value) for name, value in (line.split(" = ") for line in lines)}, err
 
 
 def within(result, expected):
