@@ -23,6 +23,7 @@ def corner_path(text):
 
 
 def write(path, inputs, columns, rows):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w") as file:
         file.write(f"# model {__version__}, parameters from {' '.join(str(name) for name in inputs)}\n")
         file.write(",".join(columns) + "\n")
