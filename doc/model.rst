@@ -91,9 +91,10 @@ the currents are solved through the same admittance. The tones reach the gate pa
 2 pF coupling capacitors, the 20 kohm resistors to VCM and the input units' own y11.
 
 ``python3 -m model tests/cases/model_params_tt.txt`` gives these figures from the parameters that
-benches/model_blocks.sp printed at tt with VTUNE_F = 1.564 V and VTUNE_Q = 1.601 V on the extracted
-resonator. They are figures of the model, untuned, because the parameters already carry the tuning
-of the transistor filter.
+the model bench of the CI run of commit 0c97800 took at tt (VTUNE_F 1.564 V, VTUNE_Q 1.601 V, X1 at
+0.810 V and X2 at 0.811 V, extracted resonator). They are figures of the model, untuned, because the
+parameters already carry the tuning of the transistor filter, whose centre frequency in the same
+run was 49.988 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -101,23 +102,27 @@ of the transistor filter.
    * - Figure
      - Model
    * - model_fc_mhz
-     - 49.81
+     - 49.99
    * - model_bw_mhz
-     - 4.90
+     - 4.944
    * - model_ripple_db
      - 0
    * - model_atten40_db
-     - 38.7
+     - 39.5
    * - model_atten60_db
-     - 34.3
+     - 34.1
    * - model_gain_db
-     - -6.33
+     - -5.99
    * - model_gd_ns
-     - 128.8
+     - 128.5
+   * - model_phase_x1x2_mrad, model_phase_x2x1_mrad
+     - 0.88, 0.34
    * - model_noise_uv
-     - 217
+     - 223
    * - model_im3_dbc
-     - -32.4
+     - -32.1
+
+The record "Model records" compares the model with the transistors at the five corners.
 
 The specification asks for the model's centre frequency within 1% of the transistor filter's at
 typical.
@@ -150,7 +155,7 @@ The Monte Carlo run takes the standard deviation of every parameter over the mis
 and draws 1000 ladders (seed 20250). Each resonator instance gets its own draw of all four g and c
 entries, and each unit instance of its y21 and y22. A draw is added to the block's signed value
 before the instance's crossing. A ladder that cannot be tuned is recorded as untuned and counts as
-a miss. The tuned nominal ladder of tests/cases/model_params_tt.txt gives 49.99 MHz and 4.94 MHz.
+a miss.
 
 Records
 -------

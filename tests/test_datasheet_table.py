@@ -105,3 +105,19 @@ def test_garbled_number_fails(tmp_path, old, new):
         generate(tmp_path, run=broken_run(tmp_path, old, new))
     assert exit.value.code == 1
     assert not (tmp_path / "results.rst").exists()
+
+
+# model records as the plots read them
+
+def test_model_record_columns(tmp_path):
+    import run_data
+    record = tmp_path / "noise_tt.csv"
+    record.write_text("# model 0.1.0, parameters from params.txt\nfreq_mhz,density_nv\n40,19.1\n50,21.5\n")
+    freq, density = run_data.read_csv(record, "freq_mhz", "density_nv")
+    assert freq == [40.0, 50.0] and density == [19.1, 21.5]
+
+    record.write_text("# model 0.1.0\nfreq_mhz,density_nv\n40,x\n")
+    with pytest.raises(run_data.RunError, match="not a number"):
+        run_data.read_csv(record, "freq_mhz", "density_nv")
+    with pytest.raises(run_data.RunError, match="no column"):
+        run_data.read_csv(record, "freq_mhz", "im3_dbc")

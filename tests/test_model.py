@@ -31,7 +31,7 @@ IDEAL_FIGURES = {"fc_mhz": (50.00, 0.01), "bw_mhz": (4.995, 0.005), "atten40_db"
                  "atten60_db": (33.9, 0.1), "gd_ns": (127, 1), "gain_db": (-6.02, 0.01)}
 
 # the transistor filter's centre frequency at tt after tuning
-TRANSISTOR_FC_MHZ = 49.997
+TRANSISTOR_FC_MHZ = 49.9881
 
 # the edges of the filter_ac testbench are 3.000 dB below the peak, not 10 log10(2)
 EDGE = np.sqrt(10 ** 0.3 - 1)
@@ -152,7 +152,7 @@ def test_real_parameters_centre_frequency():
     result = model.model_figures(TT)
     assert list(result) == NAMES
     assert abs(result["model_fc_mhz"] / TRANSISTOR_FC_MHZ - 1) < 0.01
-    assert result["model_gain_db"] == pytest.approx(-6.3, abs=0.2)
+    assert result["model_gain_db"] == pytest.approx(-6.02, abs=0.1)
 
 
 # noise
@@ -408,7 +408,7 @@ def test_command(capsys):
 def test_parameter_file_reads_ngspice_output():
     params = read_params(TT)
     assert set(params) == set(REQUIRED)
-    assert params["res_g21_us"] == -4600.82 and params["unit_g11_us"] == pytest.approx(8.23474e-5)
+    assert params["res_g21_us"] == -4616.04 and params["unit_g11_us"] == pytest.approx(8.21407e-5)
 
 
 @pytest.mark.parametrize("damage, message", [

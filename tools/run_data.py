@@ -103,10 +103,10 @@ def read_values(run):
 
 
 def read_csv(path, *names):
-    """Named numeric columns of a CSV file with a header line."""
+    """Named numeric columns of a CSV file with a header line, after any '#' comment lines."""
     try:
         with open(path, newline="") as file:
-            lines = list(csv.DictReader(file))
+            lines = list(csv.DictReader(line for line in file if not line.startswith("#")))
     except OSError as error:
         raise RunError(f"{path}: {error.strerror}") from None
     if not lines:

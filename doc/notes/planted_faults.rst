@@ -6,8 +6,8 @@ its [[fault]] entry names the row that must then fail at some corner. The figure
 ``signoff sim signoff/ladder_bpf.toml BENCH --corner tt,ff_cold --samples 0`` on a clone with the
 patch applied, against the same command on the unpatched project. Every filter bench simulates the
 resonator as Magic extracts it from build/gds/resonator.gds (capacitance only) and the other blocks
-as schematics. Only tt and ff_cold were run, and the faults check of ``signoff run`` was not run
-for these patches.
+as schematics. The faults check of the CI run of commit 0c97800 then ran each fault's row at all
+five corners and passed 3 of 3 (cross_termination, hughes_own_phase and detector_unbiased).
 
 Hughes capacitor on its own phase
 ---------------------------------

@@ -83,45 +83,43 @@ benches/tune.inc, included by every filter bench.
 
 ## Results
 
-Figures from the CI run (`.ci/run` from a fresh clone of commit 136353c, with an empty HOME), which
+Figures from the CI run (`.ci/run` from a fresh clone of commit 0c97800, with an empty HOME), which
 runs `signoff run` on signoff/ladder_bpf.toml and signoff/resonator.toml. Every filter bench
 simulates the extracted resonator (capacitance only) and the schematics of the other blocks, at the
 five corners of the locked limits and over 20 mismatch samples at tt, each after its own tuning
 search. signoff prints these rows as met "on the schematic", but the cells of every filter deck of
-the run begin with the resonator as extracted by Magic. The verdicts were SIGNOFF OPEN for ladder_bpf (everything that fails stands in
-signoff/pending, so the filter is not signed off) and SIGNOFF PASS for the resonator.
+the run begin with the resonator as extracted by Magic. The verdicts were SIGNOFF OPEN for
+ladder_bpf (35 of 37 specification items; everything that fails stands in signoff/pending, so the
+filter is not signed off) and SIGNOFF PASS for the resonator. The [datasheet](doc/datasheet.rst)
+gives every row of the same run with its typical value.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| resonator_f0 | 49 to 51 MHz | 49.99 MHz | sf_cold | met (extracted) |
+| resonator_f0 | 49 to 51 MHz | 49.997 MHz | ff_cold | met (extracted) |
 | fc | 48.5 to 51.5 MHz | 49.97 MHz | fs_hot | met |
 | bw | 4.25 to 5.75 MHz | 4.93 MHz | fs_hot | met |
 | ripple | at most 1.5 dB | 0.00 dB | all corners | met |
 | bw_mismatch | 4.25 to 5.75 MHz | 4.72 MHz | tt, sample 17 | met |
-| ripple_mismatch | at most 1.5 dB | 0.088 dB | tt, sample 18 | met |
+| ripple_mismatch | at most 1.5 dB | 0.084 dB | tt, sample 18 | met |
 | atten_40 | at least 28 dB | 39.4 dB | fs_hot | met |
 | atten_60 | at least 28 dB | 34.1 dB | ss_hot | met |
-| im3 | at most -32 dBc | -22.5 dBc | ff_cold | missed at tt, ff_cold, sf_cold and fs_hot (pending) |
-| im3_stretch | at most -40 dBc | -22.5 dBc | ff_cold | missed (stretch) |
+| im3 | at most -32 dBc | -22.4 dBc | ff_cold | missed at tt, ff_cold, sf_cold and fs_hot (pending) |
+| im3_stretch | at most -40 dBc | -22.4 dBc | ff_cold | missed (stretch) |
 | noise | at most 550 uV | 258 uV | fs_hot | met |
 | power | at most 24 mW at tt | 23.5 mW | tt | met |
-| test_peak | 48.5 to 51.5 MHz | 49.66 MHz | ff_cold | met |
-| model_fc | at most 1% at tt | | | no model yet (pending) |
+| test_peak | 48.5 to 51.5 MHz | 49.65 MHz | ff_cold | met |
+| model_fc | at most 1% at tt | 0.007% | tt | met (model against extracted resonator) |
 | tune_f | 1.30 to 1.98 V | 1.345 V | ff_cold | met |
 | tune_q | 1.30 to 1.98 V | 1.920 V | ss_hot | met |
-| function_tt | -7 to -5 dB at tt | -6.29 dB | tt | met |
+| function_tt | -7 to -5 dB at tt | -6.25 dB | tt | met |
 | function | at least 28 dB | 34.1 dB | fs_hot | met |
 | startup | at most 1 dB | 0.28 dB | fs_hot | met |
-| stability | at most -40 dB | -48.7 dB | sf_cold | met |
+| stability | at most -40 dB | -48.7 dB | ff_cold | met |
 
-IM3 at each corner: -30.3 dBc (tt), -37.0 (ss_hot), -22.5 (ff_cold), -28.5 (sf_cold) and -27.8
+IM3 at each corner: -30.2 dBc (tt), -37.0 (ss_hot), -22.4 (ff_cold), -28.5 (sf_cold) and -27.8
 (fs_hot). The note "Two-tone intermodulation" gives the breakdown of the products and the attempts.
 
-![filter_ac response at tt](doc/response_tt.png)
-
-The plot comes from tools/plot_response.py on the response that filter_ac wrote at tt in the CI
-run (extracted resonator, after the tuning search); `make sim` makes the same plot as
-build/response.png.
+![filter_ac response at the five corners](doc/datasheet_response.png)
 
 Project rows of the same run:
 
@@ -133,7 +131,7 @@ Project rows of the same run:
 | tune_f_margin | 1.35 to 1.93 V | 1.345 V | ff_cold | missed by 5 mV (pending) |
 | tune_q_margin | 1.35 to 1.93 V | 1.385 V, 1.920 V | ff_cold, ss_hot | met |
 | resonator_tune_f, resonator_tune_q | 1.30 to 1.98 V | 1.345 V, 1.920 V | ff_cold, ss_hot | met |
-| resonator_q | 8.5 to 11.5 | 10.14 | ff_cold | met |
+| resonator_q | 8.5 to 11.5 | 9.94 | ss_hot | met |
 | test_peak_level | at least 2 mV | 5.0 mV | fs_hot | met |
 | test_edge | at least 2 dB | 6.6 dB | ff_cold | met |
 | sink_headroom | at least 0.40 V | 0.73 V | ff_cold | met |
@@ -143,30 +141,46 @@ Project rows of the same run:
 | pin_square_latch | at most 0.25 V | 0.154 V | sf_cold | met |
 | pin_square_wells | at least 0 V | 0.28 V | fs_hot | met |
 | switch_ron | at most 200 ohm | 139 ohm | sf_cold | met |
+| model_fc_corners | at most 1% (stretch) | 0.047% | ss_hot | met |
 
-The planted fault tests/faults/cross_termination.patch (one termination unit of resonator A wired as
-a cross-coupled pair) was caught by resonator_q. The filter_ac rows do not catch it, because the Q
-search raises VTUNE_Q and restores the average loss of the three resonators.
+The three planted faults were caught (faults check 3 of 3):
 
-The tuning search and the power of the same run (filter_ac and filter_tran):
+| fault | slip | caught by |
+|---|---|---|
+| cross_termination | one termination unit of resonator A wired as a cross-coupled pair | resonator_q (the Q search restores the average loss, so the filter_ac rows pass) |
+| hughes_own_phase | a Hughes capacitor on the follower of its own phase, in the schematic and the layout alike | integrator_phase; the model's integrator phases move from +0.88 and +0.34 mrad to -1.75 and -2.27 mrad at tt |
+| detector_unbiased | the detector's sink with its gate on VSS | test_peak_level |
 
-| corner | VTUNE_F | VTUNE_Q | power |
-|---|---|---|---|
-| tt | 1.564 V | 1.601 V | 23.5 mW |
-| ss_hot | 1.903 V | 1.920 V | 46.7 mW |
-| ff_cold | 1.345 V | 1.385 V | 14.0 mW |
-| sf_cold | 1.674 V | 1.730 V | 24.1 mW |
-| fs_hot | 1.490 V | 1.406 V | 22.9 mW |
+The note "Planted faults" gives the figures with and without each slip.
 
-The specification sets power at typical. The slow corner tunes VTUNE_F high and every finger's
-current rises with it, so a supply must be sized for about twice the typical power.
+CI took 2712 s (45 minutes) on 8 cores with the machine to itself, against the 30 minutes aimed at:
+1733 s for the specification's benches and 906 s for the faults check, in which signoff runs each
+fault at every corner on two cores. About 100 runs of the whole filter are made, and each spends
+about 45 s expanding the kit's device subcircuits before its tuning search (note "Time of the
+tuning search"). A run with twice the transient time step at tt moved test_mode's peak by 0.34 MHz
+and filter_tran's rejection by 0.8 dB, so the steps were kept.
 
-CI takes about 40 minutes on 8 cores, longer than the 30 minutes aimed at. A second CI run, on
-commit 75044bd with the machine to itself, gave the same figures in 2386 s. The transient benches are
-slower on the extracted resonator (filter_tran took about 6 minutes of CPU at tt, against about 3 on
-the schematic).
+## Model
 
-Records outside CI:
+model/ is the Python model of the filter (numpy and scipy): the nodal equations of the six
+differential nodes, assembled from the ladder's instances, with each block's admittance at 50 MHz,
+its noise current and its cubic terms. Its parameters come from benches/model_blocks.sp at the pins
+and node common modes that the transistor filter's search found at the same corner, never from a
+tuned frequency. The model bench runs both and prints fc_err_pct and the model's figures (doc
+"Ladder model"). Its records (doc "Model records"):
+
+| command | record |
+|---|---|
+| `make model-records RUN=...` | IM3 against tone amplitude (10 to 200 mV) and output noise density (40 to 60 MHz) at the five corners, from the model bench's parameters of a sign-off run |
+| `make model-montecarlo` | the model bench over 20 mismatch samples at tt, then 1000 model ladders drawn from the spread of the block parameters, each tuned by the model's copy of the search |
+
+In the CI run the model's centre frequency was within 0.05% of the transistors' at every corner,
+its bandwidth within 0.1% and its noise within 0.3%. Its IM3 is 0.4 to 5.6 dB better than the
+transistors', the most at ff_cold, because the common-mode path is not modelled. The 1000 tuned
+model ladders gave a bandwidth of 4.93 +- 0.09 MHz (4.54 MHz worst) and at most 0.31 dB of ripple,
+against 4.95 +- 0.07 MHz over the 20 transistor samples.
+
+Other records outside CI:
 
 | command | record |
 |---|---|
