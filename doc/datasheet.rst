@@ -142,14 +142,14 @@ Frequency step in test mode
    DETP minus DETN is read after 300 ns of settling and averaged over the next 200 ns, less its
    value with no tone.
 4. A parabola through the largest level and its two neighbours gives the frequency of the peak.
-   VTUNE_F is bisected until that peak lies at 50 MHz. A peak below 50 MHz calls for a higher
+   VTUNE_F is searched until that peak lies at 50 MHz. A peak below 50 MHz calls for a higher
    VTUNE_F.
 
 Q step in normal mode
 ~~~~~~~~~~~~~~~~~~~~~
 
 1. SHORT_B and SHORT_C are released.
-2. The offset of VTUNE_Q from VTUNE_F is bisected over -0.20 to +0.20 V until the gain at 50 MHz
+2. The offset of VTUNE_Q from VTUNE_F is searched over -0.20 to +0.20 V until the gain at 50 MHz
    is -6.02 dB. A higher VTUNE_Q adds loss to every node and lowers the gain.
 3. The phase is also read at 49.9 and 50.1 MHz. A negative group delay counts as too little loss,
    because a setting with negative loss gives the same magnitude as its mirror with positive loss.
@@ -161,9 +161,10 @@ The single Q pin sets the average loss of the three resonators, and the assemble
 Tuning in the testbenches
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The testbenches run the same search in benches/tune.inc before every measurement. It bisects
-VTUNE_F in 12 steps over 1.10 to 2.10 V and the offset in 10 steps, and it checks every node's
-common mode against VCM on every trial, which a tester cannot see. In the VTUNE_F step the
+The testbenches run the same search in benches/tune.inc before every measurement. It brackets
+VTUNE_F over 1.10 to 2.10 V and the offset over -0.20 to +0.20 V, halves each bracket a few times and
+closes in by regula falsi, 33 trials for both steps run twice, and it checks every node's common mode
+against VCM on every trial, which a tester cannot see. In the VTUNE_F step the
 testbenches take the peak from an AC analysis of resonator A's outer node and not from the
 detector. The test_mode bench then reads the detector at that tuning, so the row ``test_peak``
 shows how far the detected peak lies from 50 MHz when the small-signal peak is there. A search that closes the
