@@ -53,7 +53,7 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         fail(f"{missing} is not set; the sign-off command runs this bench")
-    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+    # ngspice starts from the sign-off start-up file (SPICE_USERINIT_DIR), as every deck bench does
 
     # transistor filter: the tuning search, then its response
     filter_figures, _ = run_deck(ROOT / "benches/filter_ac.sp", run_dir, header, netlist)

@@ -9,11 +9,13 @@ The CI run of the design with the extracted resonator took 40 minutes on 8 cores
 Cause
 -----
 Every bench runs the filter's tuning search in its own ngspice run, so about 110 runs of the whole
-filter are made in CI. Each run first spends about 45 s expanding the kit's device subcircuits
-(ngspice's "Subckt and Param expansion time" for about 1,500 devices at tt, alone on the machine),
-and the search then made 52 trials of an operating point and a three-point AC analysis, about 1.2 s
-each. The unit bench repeated all of this 25 times (five corners and 20 mismatch samples) to print
-two block figures.
+filter are made in CI. Each run reads the kit and expands about 1,500 device subcircuits (7 s of
+"Subckt and Param expansion time" and 4 s of parsing at tt, alone on the machine, with the sign-off
+start-up file), and the search then made 52 trials of an operating point and a three-point AC
+analysis, about 1.2 s each, with ngspice's default solver, Sparse 1.3. The unit bench repeated all
+of this 25 times (five corners and 20 mismatch samples) to print two block figures. An earlier
+version of this note put 45 s on the expansion: that figure came from the model bench's runs,
+which lacked the compatibility mode (note "Start-up file of the model bench").
 
 Fix
 ---
@@ -24,3 +26,13 @@ bisection within 0.2 mV, and its gain at 50 MHz now lands within 0.002 dB of -6.
 0.04 dB away). The unit and integrator beside the filter moved from the unit bench into filter_ac,
 which prints unit_gm_us, unit_go_us and gm_ratio over the same corners and samples, so the unit
 bench is gone.
+
+Second fix
+----------
+The CI run of commit 961580b with the fix above still took 2425 s. Every run now starts with
+KLU as its linear solver and with the kit's faster library reading (set skywaterpdk) in the
+sign-off configuration's start-up lines. On copies of that run's decks, eight at once on the
+machine: filter_ac at tt took 53 s in place of 85 s and printed the same figures to the last
+digit, as did filter_ac at mismatch sample 1 (54 s in place of 102 s); filter_im3 at tt took
+224 s in place of 284 s, and its output differed by at most 1.3e-11 V. The expansion at tt fell
+from 7.0 to 5.2 s.
