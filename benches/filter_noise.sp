@@ -14,6 +14,8 @@ cldn outn 0 100f
 .include cells/ladder_bpf.spice
 .include benches/tune.inc
 .control
+* KLU, which the search runs on, has no noise analysis in this ngspice: back to Sparse 1.3
+option sparse
 * output noise density over the band, integrated by the trapezoid rule
 noise v(outp, outn) vinp lin 101 47.5e6 52.5e6
 setplot noise1

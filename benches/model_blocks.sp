@@ -125,6 +125,8 @@ echo "unit_g22_us = $&unit_g22_us"
 echo "unit_c22_ff = $&unit_c22_ff"
 destroy all
 
+* KLU has no noise analysis in this ngspice: Sparse 1.3 from here on
+option sparse
 * output current noise at 50 MHz, every port held
 noise v(nres1) vnref lin 1 50e6 50e6
 setplot noise1
