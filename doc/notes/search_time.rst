@@ -35,4 +35,6 @@ sign-off configuration's start-up lines. On copies of that run's decks, eight at
 machine: filter_ac at tt took 53 s in place of 85 s and printed the same figures to the last
 digit, as did filter_ac at mismatch sample 1 (54 s in place of 102 s); filter_im3 at tt took
 224 s in place of 284 s, and its output differed by at most 1.3e-11 V. The expansion at tt fell
-from 7.0 to 5.2 s.
+from 7.0 to 5.2 s. The first CI run with KLU lost filter_noise and the model bench: this ngspice
+has no noise analysis on KLU, so both decks switch to Sparse 1.3 (option sparse) before their
+noise runs.
