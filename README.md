@@ -153,12 +153,13 @@ The three planted faults were caught (faults check 3 of 3):
 
 The note "Planted faults" gives the figures with and without each slip.
 
-CI took 2712 s (45 minutes) on 8 cores with the machine to itself, against the 30 minutes aimed at:
-1733 s for the specification's benches and 906 s for the faults check, in which signoff runs each
-fault at every corner on two cores. About 100 runs of the whole filter are made, and each spends
-about 45 s expanding the kit's device subcircuits before its tuning search (note "Time of the
-tuning search"). A run with twice the transient time step at tt moved test_mode's peak by 0.34 MHz
-and filter_tran's rejection by 0.8 dB, so the steps were kept.
+CI took 1481 s (25 minutes) on 8 cores with the machine to itself, for a fresh clone of commit
+ac7b3a1: 918 s for the specification's benches and 521 s for the faults check, in which signoff
+runs each fault at every corner on two cores. That run printed the same value for every row,
+corner and sample as the run of 0c97800 above, which took 2712 s: every ngspice run now solves on
+KLU (Sparse 1.3 for the noise analyses, which KLU lacks) and reads the kit with set skywaterpdk
+(note "Time of the tuning search"). A run with twice the transient time step at tt moved
+test_mode's peak by 0.34 MHz and filter_tran's rejection by 0.8 dB, so the steps were kept.
 
 ## Model
 
