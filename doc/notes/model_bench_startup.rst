@@ -4,8 +4,8 @@ Start-up file of the model bench
 Failure
 -------
 In the CI run of commit 961580b, the model bench's ngspice runs printed "No compatibility mode
-selected" and used their own solver settings, while every deck bench ran in the kit's compatibility
-mode (hs, a) that the sign-off start-up file selects.
+selected" and ran without the sign-off start-up lines (ng_nomodcheck among them), while every deck
+bench ran in the kit's compatibility mode (hs, a) that the sign-off start-up file selects.
 
 Cause
 -----

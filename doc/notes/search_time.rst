@@ -14,8 +14,9 @@ filter are made in CI. Each run reads the kit and expands about 1,500 device sub
 start-up file), and the search then made 52 trials of an operating point and a three-point AC
 analysis, about 1.2 s each, with ngspice's default solver, Sparse 1.3. The unit bench repeated all
 of this 25 times (five corners and 20 mismatch samples) to print two block figures. An earlier
-version of this note put 45 s on the expansion: that figure came from the model bench's runs,
-which lacked the compatibility mode (note "Start-up file of the model bench").
+version of this note put 45 s on the expansion. Without the compatibility mode, as the model
+bench's runs were (note "Start-up file of the model bench"), the same deck at tt alone spends 48 s
+there, so the 45 s figure was most likely read from such a run; the deck benches never spent it.
 
 Fix
 ---
