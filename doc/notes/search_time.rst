@@ -39,6 +39,6 @@ digit, as did filter_ac at mismatch sample 1 (54 s in place of 102 s); filter_im
 from 7.0 to 5.2 s. The first CI run with KLU lost filter_noise and the model bench: this ngspice
 has no noise analysis on KLU, so both decks switch to Sparse 1.3 (option sparse) before their
 noise runs.
-The CI run of commit ac7b3a1 then took 1481 s (918 s for the specification's benches, 521 s for
-the faults check) and printed the same value for every row, corner and sample as the run of
-commit 0c97800.
+The CI run of commit ac7b3a1 then took 1481 s (918 s for the specification's benches, 521 s for the
+faults check) and printed the same value for every row, corner and sample as the run of commit
+0c97800. The CI run of commit ae584f9, with the same benches, took 1128 s (659 s and 426 s).
