@@ -104,11 +104,11 @@ noise curve draws both.
 Bandwidth and ripple under mismatch
 -----------------------------------
 
-``make model-montecarlo`` runs the model bench over 20 mismatch samples at tt (records
-configuration "model_mismatch", in a clone of commit 1d4d546, whose design is that of 0c97800),
-takes the standard deviation of every block parameter over the samples, and draws 1000 ladders
-(seed 20250) in which each resonator and each unit instance gets its own draw. Each ladder is tuned
-by the model's copy of the production search before it is measured.
+``make model-montecarlo`` runs the model bench over 20 mismatch samples at tt (records configuration
+"model_mismatch", in a clone of commit efcc196, whose design is that of 0c97800; it took 177 s at
+three samples at a time), takes the standard deviation of every block parameter over the samples,
+and draws 1000 ladders (seed 20250) in which each resonator and each unit instance gets its own
+draw. Each ladder is tuned by the model's copy of the production search before it is measured.
 
 .. list-table::
    :header-rows: 1
@@ -122,10 +122,10 @@ by the model's copy of the production search before it is measured.
      - misses
    * - model, tuned ladders
      - 1000
-     - 4.927 MHz
-     - 0.087 MHz
-     - 4.540 to 5.173 MHz
-     - 0.31 dB
+     - 4.929 MHz
+     - 0.086 MHz
+     - 4.598 to 5.175 MHz
+     - 0.36 dB
      - 0
    * - transistors, filter_ac samples of the CI run
      - 20
@@ -136,6 +136,15 @@ by the model's copy of the production search before it is measured.
      - 0
 
 The model's spread is a little wider than the 20 transistor samples, as expected of 1000 draws with
-every instance independent. No model sample leaves 4.25 to 5.75 MHz or exceeds 1.5 dB of ripple.
-In the same 20 samples the model bench itself (every sample's own blocks put in every instance)
-gave fc_err_pct from 0.001 to 0.35, within the 1% of row model_fc for every sample.
+every instance independent. No model sample leaves 4.25 to 5.75 MHz or exceeds 1.5 dB of ripple. In
+the same 20 samples the model bench itself (every sample's own blocks put in every instance) gave
+fc_err_pct from 0.010 to 0.48, within the 1% of row model_fc for every sample; its transistor filter
+found the same bandwidth at every sample as filter_ac in the CI run of commit ae584f9.
+
+An earlier run of the same target, in a clone of commit 1d4d546, gave 4.927 +- 0.087 MHz (4.540 MHz
+worst), at most 0.31 dB of ripple and fc_err_pct from 0.001 to 0.35. Its model bench ran ngspice
+without the sign-off start-up file (note "Start-up file of the model bench"), and its mismatch
+samples were not those of the other benches: sample 1's filter_ac deck of the new run, run again
+with only set num_threads=1 in its start-up file, tuned to fc 49.938 MHz and bw 5.008 MHz, where the
+sign-off start-up file gives 49.898 and 4.961 MHz. Which line of the start-up file moves the
+mismatch draw was not looked into.

@@ -180,7 +180,7 @@ tuned frequency. The model bench runs both and prints fc_err_pct and the model's
 In the CI run the model's centre frequency was within 0.05% of the transistors' at every corner,
 its bandwidth within 0.1% and its noise within 0.3%. Its IM3 is 0.4 to 5.6 dB better than the
 transistors', the most at ff_cold, because the common-mode path is not modelled. The 1000 tuned
-model ladders gave a bandwidth of 4.93 +- 0.09 MHz (4.54 MHz worst) and at most 0.31 dB of ripple,
+model ladders gave a bandwidth of 4.93 +- 0.09 MHz (4.60 MHz worst) and at most 0.36 dB of ripple,
 against 4.95 +- 0.07 MHz over the 20 transistor samples.
 
 Other records outside CI:
