@@ -41,4 +41,5 @@ has no noise analysis on KLU, so both decks switch to Sparse 1.3 (option sparse)
 noise runs.
 The CI run of commit ac7b3a1 then took 1481 s (918 s for the specification's benches, 521 s for the
 faults check) and printed the same value for every row, corner and sample as the run of commit
-0c97800. The CI run of commit ae584f9, with the same benches, took 1128 s (659 s and 426 s).
+0c97800. The CI runs of commits ae584f9 and 710fb75, with the same benches, took 1128 s (659 s and
+426 s) and 837 s (480 s and 334 s).
