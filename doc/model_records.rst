@@ -143,8 +143,5 @@ found the same bandwidth at every sample as filter_ac in the CI run of commit ae
 
 An earlier run of the same target, in a clone of commit 1d4d546, gave 4.927 +- 0.087 MHz (4.540 MHz
 worst), at most 0.31 dB of ripple and fc_err_pct from 0.001 to 0.35. Its model bench ran ngspice
-without the sign-off start-up file (note "Start-up file of the model bench"), and its mismatch
-samples were not those of the other benches: sample 1's filter_ac deck of the new run, run again
-with only set num_threads=1 in its start-up file, tuned to fc 49.938 MHz and bw 5.008 MHz, where the
-sign-off start-up file gives 49.898 and 4.961 MHz. Which line of the start-up file moves the
-mismatch draw was not looked into.
+without the sign-off start-up file, so its mismatch samples were not those of the other benches
+(note "Start-up file of the model bench").

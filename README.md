@@ -153,17 +153,14 @@ The three planted faults were caught (faults check 3 of 3):
 
 The note "Planted faults" gives the figures with and without each slip.
 
-CI took 837 s (14 minutes) on 8 cores with the machine to itself, for a fresh clone of commit
-710fb75: 480 s for the specification's benches and 334 s for the faults check, in which signoff runs
-each fault at every corner on two cores. The same benches and design took 1128 s in the run of
-commit ae584f9, 1364 s in that of 0fb04ea and 1481 s in that of ac7b3a1, so the time varies by
-nearly a factor of 2 from run to run. The runs of 710fb75 and ae584f9 printed the same value for
-every row, corner and sample, as did those of 0fb04ea and ac7b3a1 against the run of 0c97800 above,
-which took 2712 s, and the datasheet's tables made from the run of ae584f9 are the same as those
-made from 0c97800's: every ngspice run now solves on KLU (Sparse 1.3 for the noise analyses, which
-KLU lacks) and reads the kit with set skywaterpdk (note "Time of the tuning search"). A run with
-twice the transient time step at tt moved test_mode's peak by 0.34 MHz and filter_tran's rejection
-by 0.8 dB, so the steps were kept.
+CI took 837 s (14 minutes) on 8 cores for a fresh clone of commit 710fb75: 480 s for the
+specification's benches and 334 s for the faults check, in which signoff runs each fault at every
+corner on two cores. It printed the same value for every row, corner and sample as the run of
+ae584f9, whose datasheet tables are the same as those of the run of 0c97800 above. That run took
+2712 s, before every ngspice run moved to KLU and the kit's faster library reading. Runs of the same
+benches have taken 837 to 1481 s (note "Time of the tuning search"). A run with twice the transient
+time step at tt moved test_mode's peak by 0.34 MHz and filter_tran's rejection by 0.8 dB, so the
+steps were kept.
 
 ## Model
 
