@@ -5,6 +5,9 @@ vtq vtq 0 1.6
 * the test pins are released 20 ns in, from the shorted state
 vsb sb 0 dc 0 pwl(0 0 1 0)
 vsc sc 0 dc 0 pwl(0 0 1 0)
+vct2 ct2 0 0
+vct1 ct1 0 0
+vct0 ct0 0 0
 * a 100 mV differential step at 1.22 us, then a 100 mV common-mode step at 2.42 us, 1 ns edges
 vinp inp inp2 dc 0 ac 0.5 pwl(0 0 1.22u 0 1.221u 0.05)
 vinn inn inn2 dc 0 ac -0.5 pwl(0 0 1.22u 0 1.221u -0.05)
@@ -12,7 +15,7 @@ vcmp inp2 0 pwl(0 0 2.42u 0 2.421u 0.1)
 vcmn inn2 0 pwl(0 0 2.42u 0 2.421u 0.1)
 rsp inp inpd 50
 rsn inn innd 50
-xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ladder_bpf
+xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
 cldp outp 0 100f
 cldn outn 0 100f
 .include cells/ladder_bpf.spice

@@ -9,6 +9,9 @@ vrampf vtf vtf0 pwl(0 0 1 0)
 vrampq vtq vtq0 pwl(0 0 1 0)
 vsb sb 0 0
 vsc sc 0 0
+vct2 ct2 0 0
+vct1 ct1 0 0
+vct0 ct0 0 0
 * tone train, 100 mV peak differential: 50 MHz over 1-2 us, 40 MHz over 2-3 us, 60 MHz over 3-4 us
 * each tone is stopped by its own negative copy, started a whole number of periods later
 vinp inp t1p dc 0 ac 0.5 sin(0 0.05 50e6 1u)
@@ -23,7 +26,7 @@ vstop40n t3n t4n sin(0 0.05 40e6 3u)
 vtone60n t4n 0 sin(0 -0.05 60e6 3u)
 rsp inp inpd 50
 rsn inn innd 50
-xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ladder_bpf
+xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
 cldp outp 0 100f
 cldn outn 0 100f
 .include cells/ladder_bpf.spice

@@ -4,11 +4,14 @@ vtf vtf 0 1.6
 vtq vtq 0 1.6
 vsb sb 0 0
 vsc sc 0 0
+vct2 ct2 0 0
+vct1 ct1 0 0
+vct0 ct0 0 0
 vinp inp 0 dc 0 ac 0.5
 vinn inn 0 dc 0 ac -0.5
 rsp inp inpd 50
 rsn inn innd 50
-xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ladder_bpf
+xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
 cldp outp 0 100f
 cldn outn 0 100f
 .include cells/ladder_bpf.spice

@@ -14,6 +14,20 @@ let vddval = v(vdd)
 set vdd_on = "$&vddval"
 destroy all
 
+* capacitor trim code (placeholder: fixed)
+set ct_code = 3
+let ctv = $ct_code
+let b2 = floor(ctv / 4)
+let b1 = floor((ctv - 4 * b2) / 2)
+let b0 = ctv - 4 * b2 - 2 * b1
+let v2 = b2 * $vdd_on
+let v1 = b1 * $vdd_on
+let v0 = b0 * $vdd_on
+alter vct2 = $&v2
+alter vct1 = $&v1
+alter vct0 = $&v0
+destroy all
+
 set vf = 1.60
 set dq = 0
 set tune_failed = 0
@@ -234,6 +248,7 @@ if $tune_failed = 1
 end
 echo "vtune_f = $vf"
 echo "vtune_q = $vq"
+echo "ct_code = $ct_code"
 echo "x1_cm_v = $x1_cm"
 echo "x2_cm_v = $x2_cm"
 .endc

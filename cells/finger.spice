@@ -1,7 +1,8 @@
 * one-finger inverter, the repeated element of every transconductor
 
 .subckt finger IN OUT VSUP VSS
-* 0.84/1.40 um: narrower fingers lose the ss_hot to ff_cold tuning range
-xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp OUT IN VSUP VSUP sky130_fd_pr__pfet_01v8_lvt w=1.40 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* pfet 2.5 times the nfet: the square terms of the two devices cancel near tt's overdrive,
+* which lowers the common-mode products of a node
+xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xp OUT IN VSUP VSUP sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 .ends finger

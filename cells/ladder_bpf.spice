@@ -1,6 +1,6 @@
 * 50 MHz sixth-order butterworth leapfrog bandpass, top level
 
-.subckt ladder_bpf INP INN OUTP OUTN VDD VTUNE_F VTUNE_Q VSS SHORT_B SHORT_C DETP DETN
+.subckt ladder_bpf INP INN OUTP OUTN VDD VTUNE_F VTUNE_Q VSS SHORT_B SHORT_C DETP DETN CT2 CT1 CT0
 
 * bias and input common mode
 xbias NBIAS VCM VDD VTUNE_F VSS bias
@@ -13,9 +13,9 @@ xrgp VCM GP VSS sky130_fd_pr__res_high_po w=0.69 l=42
 xrgn VCM GN VSS sky130_fd_pr__res_high_po w=0.69 l=42
 
 * resonators A, B and C; the output is C.X1
-xa AX1P AX1N AX2P AX2N VTUNE_F VTUNE_Q VDD NBIAS VSS resonator
-xb BX1P BX1N BX2P BX2N VTUNE_F VTUNE_Q VDD NBIAS VSS resonator
-xc OUTP OUTN CX2P CX2N VTUNE_F VTUNE_Q VDD NBIAS VSS resonator
+xa AX1P AX1N AX2P AX2N VTUNE_F VTUNE_Q VDD NBIAS VSS CT2 CT1 CT0 resonator
+xb BX1P BX1N BX2P BX2N VTUNE_F VTUNE_Q VDD NBIAS VSS CT2 CT1 CT0 resonator
+xc OUTP OUTN CX2P CX2N VTUNE_F VTUNE_Q VDD NBIAS VSS CT2 CT1 CT0 resonator
 
 * input transconductor, 2 units: passband gain -6.02 dB
 xin1 GP GN AX1P AX1N VTUNE_F VSS gm_unit
@@ -53,14 +53,14 @@ xdet AX1P AX1N DETP DETN VDD NBIAS VSS rectifier
 
 * gate-load equalisation
 * A and C carry three unit inputs a side and B four: one dummy finger gate on A and C
-xgap AX1P VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgan AX1N VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgcp OUTP VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgcn OUTN VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgapp AX1P VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.40 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xgapn AX1N VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.40 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xgcpp OUTP VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.40 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xgcpn OUTN VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.40 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xgap AX1P VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xgan AX1N VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xgcp OUTP VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xgcn OUTN VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xgapp AX1P VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xgapn AX1N VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xgcpp OUTP VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xgcpn OUTN VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 * dummy detectors on B and C, for the same gate and sense-resistor load
 xdetb BX1P BX1N DUMBP DUMBN VDD NBIAS VSS rectifier
 xdetc OUTP OUTN DUMCP DUMCN VDD NBIAS VSS rectifier

@@ -44,8 +44,8 @@ xmainn18 INN OUTP VTUNE_F VSS finger
 xmainn19 INN OUTP VTUNE_F VSS finger
 xmainn20 INN OUTP VTUNE_F VSS finger
 
-* self common-mode inverters on VTUNE_Q, 14 fingers a side
-* self is wider than cross, so VTUNE_Q adds loss with real authority
+* self common-mode inverters on VTUNE_Q, 12 fingers a side
+* VTUNE_Q scales their loss directly, which is the Q authority
 xselfp1 OUTP OUTP VTUNE_Q VSS finger
 xselfp2 OUTP OUTP VTUNE_Q VSS finger
 xselfp3 OUTP OUTP VTUNE_Q VSS finger
@@ -58,8 +58,6 @@ xselfp9 OUTP OUTP VTUNE_Q VSS finger
 xselfp10 OUTP OUTP VTUNE_Q VSS finger
 xselfp11 OUTP OUTP VTUNE_Q VSS finger
 xselfp12 OUTP OUTP VTUNE_Q VSS finger
-xselfp13 OUTP OUTP VTUNE_Q VSS finger
-xselfp14 OUTP OUTP VTUNE_Q VSS finger
 xselfn1 OUTN OUTN VTUNE_Q VSS finger
 xselfn2 OUTN OUTN VTUNE_Q VSS finger
 xselfn3 OUTN OUTN VTUNE_Q VSS finger
@@ -72,14 +70,6 @@ xselfn9 OUTN OUTN VTUNE_Q VSS finger
 xselfn10 OUTN OUTN VTUNE_Q VSS finger
 xselfn11 OUTN OUTN VTUNE_Q VSS finger
 xselfn12 OUTN OUTN VTUNE_Q VSS finger
-xselfn13 OUTN OUTN VTUNE_Q VSS finger
-xselfn14 OUTN OUTN VTUNE_Q VSS finger
-
-* cross common-mode inverters on VTUNE_Q, 2 fingers a side
-xcrossqp1 OUTN OUTP VTUNE_Q VSS finger
-xcrossqp2 OUTN OUTP VTUNE_Q VSS finger
-xcrossqn1 OUTP OUTN VTUNE_Q VSS finger
-xcrossqn2 OUTP OUTN VTUNE_Q VSS finger
 
 * fixed negative conductance on VTUNE_F, 15 fingers a side
 * cancels the output conductance of the node plus the self surplus at VTUNE_Q = VTUNE_F
@@ -123,8 +113,8 @@ xsinkp FOLP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 p
 xsinkn FOLN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hughes capacitors: gate on the output, channel and well on the opposite follower
-* sized from the kit c-v near zero gate to well (2.1 fF/um2) against 34.5 fF of main-pair cgd
-xccn FOLN OUTN FOLN FOLN sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xccp FOLP OUTP FOLP FOLP sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* sized from the kit c-v near zero gate to well (2.1 fF/um2) against the main pair's cgd, which grows with the 1.75 um pfet
+xccn FOLN OUTN FOLN FOLN sky130_fd_pr__pfet_01v8_lvt w=5.47 l=4 nf=1 ad=1.5863 as=1.5863 pd=11.52 ps=11.52
+xccp FOLP OUTP FOLP FOLP sky130_fd_pr__pfet_01v8_lvt w=5.47 l=4 nf=1 ad=1.5863 as=1.5863 pd=11.52 ps=11.52
 
 .ends nauta_ota
