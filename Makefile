@@ -24,13 +24,13 @@ signoff: $(GDS)
 # resonator layout, and its picture for the documents
 gds: $(GDS)
 
-$(GDS): layout/resonator.py layout/nauta_ota.py
+$(GDS): layout/resonator.py layout/nauta_ota.py layout/cap_trim.py
 	$(LAYOUT_PYTHON) layout/resonator.py --out $@
 
 layout_png: doc/resonator_layout.png
 
 doc/resonator_layout.png: $(GDS) tools/layout_png.py
-	$(LAYOUT_PYTHON) tools/layout_png.py $(GDS) --out $@
+	$(LAYOUT_PYTHON) tools/layout_png.py $(GDS) --out $@ --width 1600 --height 260
 
 # datasheet curves and tables from the outputs of a sign-off run
 RUN ?= build/signoff/ladder_bpf

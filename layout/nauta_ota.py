@@ -4,19 +4,19 @@ import klayout.db as db
 
 # finger counts per side
 MAIN = 20
-SELF = 14
-CROSS_Q = 2
+SELF = 12
+CROSS_Q = 0
 CROSS_F = 15
 
 # finger devices
 FINGER_L = 0.35
-FINGER_WN = 0.84
-FINGER_WP = 1.40
+FINGER_WN = 0.70
+FINGER_WP = 1.75
 
 # followers, sinks and hughes capacitors
 FOLLOWER_W, FOLLOWER_L = 6.0, 0.5
 SINK_W, SINK_L = 2.0, 1.0
-HUGHES_W, HUGHES_L = 5.0, 4.0
+HUGHES_W, HUGHES_L = 5.47, 4.0
 
 # (gate, drain) of each inverter group
 GROUPS = {

@@ -5,10 +5,11 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cap_trim  # noqa: E402
 import nauta_ota  # noqa: E402
 
-# node capacitor halves, capm side in um
-MIM_SIDE = 40.75
+# fixed node capacitor halves, capm side in um
+MIM_SIDE = 31.2
 
 LAYERS = {
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
@@ -17,6 +18,8 @@ LAYERS = {
 PIN_LAYERS = [(69, 5, 69, 20), (70, 5, 70, 20)]
 
 SUPPLIES = ["VTUNE_F", "VTUNE_Q", "VDD", "NBIAS", "VSS"]
+# supplies that the trim banks share with the integrators
+BANK_SUPPLIES = ["VDD", "VSS"]
 
 # where each node meets the integrators: its strap crosses one bus, a stub reaches the other.
 # The return integrator takes X2 crossed, which is the loop's inversion.
@@ -25,6 +28,13 @@ STUB_TAPS = {"X1P": ("ret", "OUTP"), "X1N": ("ret", "OUTN"), "X2P": ("fwd", "OUT
 
 # met5 tracks, from the signal axis of the integrators
 TRACKS = {"X1P": -5.1, "X2P": -1.7, "X2N": 1.7, "X1N": 5.1}
+# met5 code lines under the tracks, carrying the code from one bank to the other
+CODE_TRACKS = {"CT2": -8.3, "CT1": -11.5, "CT0": -14.7}
+
+# trim banks beside the integrators, on their signal axis, and the jogs in the gap between
+BANK_GAP = 10.5
+JOGS = {"VDD": 1.0, "VSS": 2.5, "CT0": 4.5, "CT1": 6.5, "CT2": 8.5}
+JOG_WIDTH = 0.6
 
 OTA_GAP = 2.0
 PLATE_SURROUND = 0.2
@@ -39,7 +49,8 @@ STUB_OFFSET = 12.0
 STUB_PITCH = 2.5
 STUB_WIDTH = 1.2
 TRACK_WIDTH = 1.6
-CAP_CLEARANCE = 3.3
+# keeps the lower halves clear of the lowest code line
+CAP_CLEARANCE = 3.8
 GRID = 0.005
 
 
@@ -139,10 +150,41 @@ def draw_pair(pen, cx, upper, lower, p_x, n_x):
         pen.box("met4", x - STRAP_WIDTH / 2, start, x + STRAP_WIDTH / 2, tab_edge + sign * 0.55)
 
 
+def draw_gap(pen, side, bus, axis, edge):
+    """Lines of one bank to the integrators' buses and to the code lines, in the gap at edge.
+
+    side is +1 for the gap left of the integrators and -1 for the one on the right."""
+    lines = dict(cap_trim.LINES)
+    half = JOG_WIDTH / 2
+    ends = {}
+    for name, offset in JOGS.items():
+        x = edge - side * (BANK_GAP - offset)
+        y = axis + lines[name]
+        pen.box("met3", edge - side * BANK_GAP, y - cap_trim.LINE_WIDTH / 2, x + side * half, y + cap_trim.LINE_WIDTH / 2)
+        ends[name] = x
+
+    # supplies step down on met3 to the buses of the same name
+    for name in BANK_SUPPLIES:
+        x, target = ends[name], bus[name]
+        pen.box("met3", x - half, target.bottom, x + half, axis + lines[name] + cap_trim.LINE_WIDTH / 2)
+        pen.box("met3", x - side * half, target.bottom, edge, target.top)
+
+    # code bits drop on met4 to their met5 lines
+    for name in CODE_TRACKS:
+        x, top, bottom = ends[name], axis + lines[name], axis + CODE_TRACKS[name]
+        pen.bus_tap(x, top)
+        pen.box("met3", x - 0.4, top - cap_trim.LINE_WIDTH / 2, x + 0.4, top + cap_trim.LINE_WIDTH / 2)
+        pen.box("met4", x - half, bottom, x + half, top + 0.2)
+        pen.box("met4", x - 0.4, top - 0.2, x + 0.4, top + 0.2)
+        pen.via4(x, bottom)
+    return ends
+
+
 def draw(layout):
     top = layout.create_cell("resonator")
     pen = Pen(top)
     ota = nauta_ota.draw(layout)
+    bank = cap_trim.draw(layout)
     ports = pins(ota)
     box = ota.dbbox()
     width = box.right
@@ -157,13 +199,14 @@ def draw(layout):
     centre = {"fwd": snap_even(width / 2), "ret": snap_even(1.5 * width + OTA_GAP)}
     total = 2 * width + OTA_GAP
 
-    # supply buses joined across the gap, ports at the left edge
+    # supply buses joined across the gap, integrator-only ports at the left edge of xfwd
     for name in SUPPLIES:
         left, right = bus["fwd", name], bus["ret", name]
         pen.box("met3", left.right - 0.5, left.bottom, right.left + 0.5, left.top)
-        pin = ports[name]
-        pen.box("met3_pin", pin.left, pin.bottom, pin.left + 1.0, pin.top)
-        pen.text("met3_label", name, pin.left + 0.5, pin.center().y)
+        if name not in BANK_SUPPLIES:
+            pin = ports[name]
+            pen.box("met3_pin", pin.left, pin.bottom, pin.left + 1.0, pin.top)
+            pen.text("met3_label", name, pin.left + 0.5, pin.center().y)
 
     # node capacitor pairs: X1 over the forward integrator, X2 mirrored over the return one
     axis = snap_even((ports["OUTP"].center().y + ports["OUTN"].center().y) / 2)
@@ -193,17 +236,42 @@ def draw(layout):
         reach = 0.25 if y_bus > y_track else -0.25
         pen.box("met4", x - STUB_WIDTH / 2, y_track, x + STUB_WIDTH / 2, y_bus + reach)
 
-    # met5 tracks: X1 from the left edge, X2 from the right, each pair to its farthest stub
+    # trim banks, X1's left of xfwd and X2's mirrored right of xret, P below the axis in both
+    bank_width = bank.dbbox().right
+    bar = cap_trim.exits(bank)["bar"]
+    left_bank = -BANK_GAP - bank_width
+    right_bank = total + BANK_GAP + bank_width
+    top.insert(db.DCellInstArray(bank.cell_index(), db.DCplxTrans(1, 0, False, left_bank, axis)))
+    top.insert(db.DCellInstArray(bank.cell_index(), db.DCplxTrans(1, 180, True, right_bank, axis)))
+    bars = {"X1": left_bank + bar, "X2": right_bank - bar}
+
+    supply = {name: bus["fwd", name] for name in BANK_SUPPLIES}
+    ends = draw_gap(pen, 1, supply, axis, 0)
+    right_supply = {name: bus["ret", name] for name in BANK_SUPPLIES}
+    right_ends = draw_gap(pen, -1, right_supply, axis, total)
     half_track = TRACK_WIDTH / 2
+    for name, offset in CODE_TRACKS.items():
+        pen.box("met5", ends[name] - half_track, axis + offset - half_track, right_ends[name] + half_track, axis + offset + half_track)
+
+    # ports of the code and the shared supplies at the outer end of X1's bank
+    for name, offset in cap_trim.LINES:
+        y = axis + offset
+        pen.box("met3", left_bank, y - cap_trim.LINE_WIDTH / 2, left_bank + 1.0, y + cap_trim.LINE_WIDTH / 2)
+        pen.box("met3_pin", left_bank, y - cap_trim.LINE_WIDTH / 2, left_bank + 1.0, y + cap_trim.LINE_WIDTH / 2)
+        pen.text("met3_label", name, left_bank + 0.5, y)
+
+    # met5 tracks: X1 from its bank's exit bars, X2 to the other bank's, each pair to its farthest stub
     x1_end = max(stubs["X1P"], stubs["X1N"]) + 1.0
     x2_end = min(stubs["X2P"], stubs["X2N"]) - 1.0
     for name in TRACKS:
         y = axis + TRACKS[name]
-        x1, x2 = (0, x1_end) if name.startswith("X1") else (x2_end, total)
-        pen.box("met5", x1, y - half_track, x2, y + half_track)
-        edge = x1 if name.startswith("X1") else x2 - 1.0
-        pen.box("met5_pin", edge, y - half_track, edge + 1.0, y + half_track)
-        pen.text("met5_label", name, edge + 0.5, y)
+        node = name[:2]
+        x1, x2 = (bars[node], x1_end) if node == "X1" else (x2_end, bars[node])
+        pen.via4(bars[node], y)
+        pen.box("met5", x1 - half_track, y - half_track, x2 + half_track, y + half_track)
+        label_x = -BANK_GAP / 2 if node == "X1" else total + BANK_GAP / 2
+        pen.box("met5_pin", label_x - 0.5, y - half_track, label_x + 0.5, y + half_track)
+        pen.text("met5_label", name, label_x, y)
     return top
 
 

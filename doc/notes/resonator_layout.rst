@@ -2,9 +2,9 @@ Resonator layout
 ================
 
 layout/resonator.py draws the resonator with klayout.db and writes build/gds/resonator.gds
-(``make gds``). It places two nauta_ota cells from layout/nauta_ota.py and four cap_mim_m3_1 halves
-of 40.75 x 40.75 um, and wires every net with explicit shapes. The cell is 140.25 x 103.59 um
-(14,528 um2 by the sign-off area figure).
+(``make gds``). It places two nauta_ota cells from layout/nauta_ota.py, four cap_mim_m3_1 halves
+of 31.2 x 31.2 um and two cap_trim banks from layout/cap_trim.py, and wires every net with
+explicit shapes. The cell is 614.85 x 89.17 um (54,823 um2 by the sign-off area figure).
 
 .. image:: ../resonator_layout.png
 
@@ -12,32 +12,76 @@ Floorplan
 ---------
 The forward integrator (xfwd) is on the left and the return integrator (xret) on the right, its
 mirror image about the vertical centre line. Their met3 supply buses (VTUNE_F, VTUNE_Q, VDD, NBIAS,
-VSS) are joined across the 2 um gap between the cells, and the supply ports are labelled at the
-left edge. The signal buses of the two cells stop at the gap.
+VSS) are joined across the 2 um gap between the cells. The signal buses of the two cells stop at
+the gap.
 
-The X1 pair sits above and below xfwd, and the X2 pair above and below xret. In each pair the upper
-half has its top plate on the P node and the lower half on the N node. A node's met4 strap runs from
-its top plate across the integrator to a met3 tab on the bottom plate of the other half, and taps
-the integrator's input bus on the way (X1P on xfwd's INP, X2P on xret's INN). Each node then reaches
-the output bus of the other integrator over a met5 track and a met4 stub. The crossing of X2 into
-xret, which is the loop's inversion, takes place where the X2 straps tap xret's buses, so no wire has
-to cross another on the same layer. X1 ports are on met5 at the left edge and X2 ports at the right
-edge.
+The fixed X1 pair sits above and below xfwd, and the fixed X2 pair above and below xret. In each
+pair the upper half has its top plate on the P node and the lower half on the N node. A node's met4
+strap runs from its top plate across the integrator to a met3 tab on the bottom plate of the other
+half, and taps the integrator's input bus on the way (X1P on xfwd's INP, X2P on xret's INN). Each
+node then reaches the output bus of the other integrator over a met5 track and a met4 stub. The
+crossing of X2 into xret, which is the loop's inversion, takes place where the X2 straps tap xret's
+buses, so no wire has to cross another on the same layer.
+
+The X1 trim bank is placed 10.5 um left of xfwd and the X2 bank, mirrored, 10.5 um right of xret.
+Both banks lie on the integrators' signal axis, so the met5 tracks of each node run straight from the
+integrators to met4 exit bars at the inner end of its bank. A bank holds seven MIM units a side in
+one row, the P row below the axis and the N row above it. Bit 2 takes the four units at the outer
+end, bit 1 the next two and bit 0 the one next to the exit bars. The units of a bit share one met3
+bottom plate, and the top plates of a side are joined on met4. Each bit has its own switch block on
+the axis, centred under its bottom plates.
+
+A switch block contains the series switch, with vertical fingers across the axis, and the two
+ground switches in bands above and below it, all cut into fingers of about 4 um and gated from one
+poly spine. The two dc-path devices of each side share one diffusion, with their inner node left
+uncontacted, beyond the ground band of that side. A p+ tap ring on met1 surrounds every block. Five met3
+lines run along the axis through both banks and carry CT0, CT1, CT2, VSS and VDD.
+
+In each gap between a bank and the integrators, VDD and VSS step down on met3 to the buses of the
+same name, and the code bits drop on met4 to three met5 lines that cross the integrators under the
+X1P track and join the two banks. The fixed halves are placed 3.8 um from the integrators, which
+keeps the lower ones clear of the lowest of these lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Layer
+     - Place
+   * - CT2, CT1, CT0, VDD, VSS
+     - met3
+     - outer end of the X1 bank
+   * - VTUNE_F, VTUNE_Q, NBIAS
+     - met3
+     - left edge of xfwd
+   * - X1P, X1N
+     - met5
+     - tracks in the gap left of xfwd
+   * - X2P, X2N
+     - met5
+     - tracks in the gap right of xret
+
+VTUNE_F, VTUNE_Q and NBIAS are labelled where their buses end inside the cell, between the X1 bank
+and xfwd. A drawn level above would have to reach them there.
 
 Matching
 --------
-Every node carries one top plate, one bottom plate, one strap and one tab of the same shape, so the
-two sides of a pair see the same bottom-plate and routing capacitance. The P and N straps of a pair
-are equal in length and sit symmetrically about the pair's centre line. The met5 tracks of a pair
-mirror each other about the integrators' signal axis and run over the same length, and the stubs of
-a pair are equal in length. The X2 tracks lie next to each other and the X1 tracks outside them, so
-the X2 pair has about 7 fF more capacitance across it than the X1 pair.
+In the fixed pairs every node carries one top plate, one bottom plate, one strap and one tab of the
+same shape, so the two sides of a pair see the same bottom-plate and routing capacitance. The P and
+N straps of a pair are equal in length and sit symmetrically about the pair's centre line. The met5
+tracks of a pair mirror each other about the integrators' signal axis and run over the same length,
+and the stubs of a pair are equal in length.
+
+In a trim bank the N half is the P half mirrored about the axis. This covers the units, the bottom
+plates, the met3 routes from each bottom plate to its T bus, the ground switches, the dc paths and
+the exit bars. The series switch cannot be mirrored, because its columns alternate between T_P and
+T_N. Its finger count is made odd, so that each side gets the same number of columns. The unit side, the fixed MIM side and the switch widths are constants at the top of the
+two scripts.
 
 Node capacitance
 ----------------
-Figures from ``signoff extract signoff/resonator.toml resonator`` (capacitance only), with the MIM
-halves at 40.75 um. The schematic's estimate was 90 fF to ground per side (60 fF of bottom plate
-and wire, 20 fF at an integrator output and 10 fF at an input) and nothing across a pair.
+Figures from ``signoff extract signoff/resonator.toml resonator`` (capacitance only), with fixed
+halves of 31.2 um and trim units of 29.5 um. Supply pins here include CT2, CT1 and CT0.
 
 .. list-table::
    :header-rows: 1
@@ -47,64 +91,42 @@ and wire, 20 fF at an integrator output and 10 fF at an input) and nothing acros
      - To VSS and the other supply pins
      - Across the pair
    * - X1P
-     - 72.5 fF
-     - 91.5 fF
-     - 333 fF
+     - 78.2 fF
+     - 107.8 fF
+     - 213 fF
    * - X1N
-     - 61.5 fF
-     - 89.8 fF
-     - 333 fF
+     - 69.5 fF
+     - 103.4 fF
+     - 213 fF
    * - X2P
-     - 59.6 fF
-     - 86.3 fF
-     - 340 fF
+     - 66.4 fF
+     - 98.5 fF
+     - 222 fF
    * - X2N
-     - 68.8 fF
-     - 87.5 fF
-     - 340 fF
+     - 76.0 fF
+     - 100.8 fF
+     - 222 fF
 
-The capacitance to the supplies agrees with the estimate within 5%. The capacitance across each pair
-is new. About 270 fF of it is the met4 top plate over the met3 bottom plate, which Magic counts at
-84 aF/um2 beside the MIM device itself, and the rest lies in the wiring and the integrator cells.
-The capm plate lies between the two metals, so silicon probably has less of the first part than
-the extracted netlist. The couplings between X1 and X2 are 25 to 30 fF for each pair of nets, and
-most of them lie in the integrator cells. The sign-off figure resonator.wiring_fF is 1297 fF.
+Each node also couples 307, 152 and 75 fF to the inner nodes of bits 2, 1 and 0 of its own bank,
+beside the MIM devices. Most of this is the met4 top plate over the met3 bottom plate, which Magic
+counts at 84 aF/um2 as it does on the fixed halves. These couplings, and the capacitance of every
+inner node to VSS, agree between the P and N sides within 0.15 fF. The differences between P and N
+in the table come mostly from the integrators, as on the earlier layout, and from the CT2 line, which runs
+1.6 um beside the X1P track across the integrators and adds about 7.5 fF to X1P alone. The sign-off
+figure resonator.wiring_fF is 4511 fF.
 
 Tuning with the extracted resonator
 -----------------------------------
-The extra capacitance across each pair (about 5% of the node capacitance) raised the tuned VTUNE_F
-at tt from the schematic's 1.551 V to 1.591 V with 41.5 um halves (the resonator_alone bench). The
-MIM side sets where VTUNE_F sits over the corners and, through VTUNE_F at tt, the power at tt. At
-40.75 um the power at tt stays within its limit and VTUNE_F at ff_cold ends 45 mV above the bottom
-of its pin (note "Tuning margin"). VTUNE_F of the resonator_alone bench in the CI run of
-signoff/resonator.toml, extracted:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - VTUNE_F
-   * - tt
-     - 1.564 V
-   * - ss_hot
-     - 1.903 V
-   * - ff_cold
-     - 1.346 V
-   * - sf_cold
-     - 1.674 V
-   * - fs_hot
-     - 1.490 V
-
-The figures of the whole filter with the extracted resonator in every instance are in the README.
+The resonator_alone bench has not been run on this layout. Its figures for the earlier layout
+(40.75 um halves, no trim) are in the history of this note.
 
 Checks
 ------
 signoff/resonator.toml judges the drawn resonator: DRC in the kit's KLayout deck and Magic's full
-rules, LVS against cells/resonator.spice with nauta_ota.spice and finger.spice, extraction, and one
-row. The row holds the VTUNE_F that puts the peak of the extracted resonator at 50 MHz, between its
-own two input units and two termination units and with the other loads of resonator A's outer node,
-inside the pin's range of 1.30 to 1.98 V at all five corners. ``signoff run signoff/resonator.toml``
-in the CI run gave SIGNOFF PASS.
+rules, LVS against cells/resonator.spice with nauta_ota.spice, cap_trim.spice and finger.spice,
+extraction, and one row. ``signoff run signoff/resonator.toml --only drc,lvs,pex`` passed all three
+groups on this layout, with no DRC error in either deck and the circuits matching uniquely. The
+whole configuration was not run.
 
 signoff/ladder_bpf.toml gives the resonator its layout, so every filter bench simulates the
 extracted netlist. Its nets are flat there, and filter_im3 probes the follower outputs as
@@ -114,4 +136,4 @@ Layout fault
 ------------
 tests/faults/uncrossed_return.patch draws xret's inputs uncrossed (X2P on its INP bus and X2N on
 its INN bus). The faults group of resonator.toml remakes the GDS with the patch and expects LVS to
-fail. It did, on the wiring of xret's main fingers.
+fail. Applied to a copy of this layout it did, on the wiring of xret's main fingers.
