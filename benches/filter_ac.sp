@@ -28,6 +28,16 @@ vkp kp cm dc 0 ac 0
 vkn kn cm dc 0 ac 0
 xota jp jn kp kn vtf vtq vdd nbias 0 nauta_ota
 xbias nbias vcmx vdd vtf 0 bias
+
+* trim banks beside the filter at the top code and at code 0, both sides driven at VCM
+vtpt tpt cm dc 0 ac 0
+vtnt tnt cm dc 0 ac 0 180
+xtrimtop tpt tnt vdd vdd vdd vdd 0 cap_trim
+vtpo tpo cm dc 0 ac 0
+vtno tno cm dc 0 ac 0 180
+xtrimoff tpo tno 0 0 0 vdd 0 cap_trim
+* switched-on inner nodes start at VSS, or the operating point needs gmin stepping
+.nodeset v(xtrimtop.t0p)=0 v(xtrimtop.t0n)=0 v(xtrimtop.t1p)=0 v(xtrimtop.t1n)=0 v(xtrimtop.t2p)=0 v(xtrimtop.t2n)=0
 .include cells/ladder_bpf.spice
 .include benches/tune.inc
 .control
@@ -47,6 +57,7 @@ let gmr = real(i(vkp) - i(vkn))
 let gm_us = gmu * 1e6
 let ratio = gmr / gmu
 echo "unit_gm_us = $&gm_us"
+set unit_gm = "$&gm_us"
 echo "gm_ratio = $&ratio"
 destroy all
 
@@ -59,6 +70,27 @@ alter vop acmag = 1
 ac lin 1 1e6 1e6
 let go_us = -real(i(vop)) * 1e6
 echo "unit_go_us = $&go_us"
+set unit_go = "$&go_us"
+destroy all
+
+* trim loss per side against the termination, two units tied input to output
+alter vop acmag = 0
+alter vtpt acmag = 0.5
+alter vtnt acmag = 0.5
+alter vtpo acmag = 0.5
+alter vtno acmag = 0.5
+ac lin 1 50e6 50e6
+let ytop = -i(vtpt) / 0.5
+let yoff = -i(vtpo) / 0.5
+let gterm = 2 * ($unit_gm + $unit_go) * 1e-6
+let loss_top = 100 * real(ytop) / gterm
+let loss_off = 100 * real(yoff) / gterm
+let step_ff = (imag(ytop) - imag(yoff)) / (2 * pi * 50e6) / 7 * 1e15
+let off_ff = imag(yoff) / (2 * pi * 50e6) * 1e15
+echo "trim_loss_top_pct = $&loss_top"
+echo "trim_loss_off_pct = $&loss_off"
+echo "trim_step_ff = $&step_ff"
+echo "trim_off_ff = $&off_ff"
 destroy all
 
 * response
