@@ -4,6 +4,14 @@ vtf vtf 0 {vtune_f}
 vtq vtq 0 {vtune_q}
 xbias nbias vcmx vdd vtf 0 bias
 
+* trim code from the filter search, at vdd levels
+.param ct_bit2 = {floor(ct_code / 4)}
+.param ct_bit1 = {floor(ct_code / 2) - 2 * floor(ct_code / 4)}
+.param ct_bit0 = {ct_code - 2 * floor(ct_code / 2)}
+vct2 ct2 0 {vdd * ct_bit2}
+vct1 ct1 0 {vdd * ct_bit1}
+vct0 ct0 0 {vdd * ct_bit0}
+
 * every port pair sits on the common mode that its nodes have in the tuned filter, plus a
 * differential dc step (vd1 on port 1, vd2 on port 2) and an ac drive
 * vcm itself is too far off, because the inverters' transconductance moves by about 0.2% per mV at ff_cold
@@ -21,7 +29,20 @@ vr1p r1p e1p dc 0 ac 0
 vr1n r1n e1n dc 0 ac 0
 vr2p r2p e2p dc 0 ac 0
 vr2n r2n e2n dc 0 ac 0
-xres r1p r1n r2p r2n vtf vtq vdd nbias 0 resonator
+xres r1p r1n r2p r2n vtf vtq vdd nbias 0 ct2 ct1 ct0 resonator
+
+* one trim bank on its own at each port's common mode: the resonator above holds
+* two of them, and the model takes them out of its port admittances
+eb1p g1p cm1 0 0 0.5
+eb1n g1n cm1 0 0 -0.5
+eb2p g2p cm2 0 0 0.5
+eb2n g2n cm2 0 0 -0.5
+vb1p b1p g1p dc 0 ac 0
+vb1n b1n g1n dc 0 ac 0
+vb2p b2p g2p dc 0 ac 0
+vb2n b2n g2n dc 0 ac 0
+xbank1 b1p b1n ct2 ct1 ct0 vdd 0 cap_trim
+xbank2 b2p b2n ct2 ct1 ct0 vdd 0 cap_trim
 
 * unit: port 1 is its input, port 2 its output, both on X1 nodes
 eu1p f1p cm1 d1 0 0.5
@@ -61,6 +82,8 @@ alter vu1p acmag = 0.5
 alter vu1n acmag = -0.5
 alter vxp acmag = 0.5
 alter vxn acmag = -0.5
+alter vb1p acmag = 0.5
+alter vb1n acmag = -0.5
 ac lin 1 50e6 50e6
 let w = 2 * pi * 50e6
 let y11 = i(vr1n) - i(vr1p)
@@ -68,6 +91,7 @@ let y21 = i(vr2n) - i(vr2p)
 let yu11 = i(vu1n) - i(vu1p)
 let yu21 = i(vu2n) - i(vu2p)
 let yx = i(vxn) - i(vxp)
+let yb1 = i(vb1n) - i(vb1p)
 let res_g11_us = real(y11) * 1e6
 let res_c11_ff = imag(y11) / w * 1e15
 let res_g21_us = real(y21) * 1e6
@@ -78,6 +102,8 @@ let unit_g21_us = real(yu21) * 1e6
 let unit_c21_ff = imag(yu21) / w * 1e15
 let x1_g_us = real(yx) * 1e6
 let x1_c_ff = imag(yx) / w * 1e15
+let bank_g1_us = real(yb1) * 1e6
+let bank_c1_ff = imag(yb1) / w * 1e15
 echo "res_g11_us = $&res_g11_us"
 echo "res_c11_ff = $&res_c11_ff"
 echo "res_g21_us = $&res_g21_us"
@@ -88,6 +114,8 @@ echo "unit_g21_us = $&unit_g21_us"
 echo "unit_c21_ff = $&unit_c21_ff"
 echo "x1_g_us = $&x1_g_us"
 echo "x1_c_ff = $&x1_c_ff"
+echo "bank_g1_us = $&bank_g1_us"
+echo "bank_c1_ff = $&bank_c1_ff"
 destroy all
 
 * admittances at 50 MHz, port 2 driven
@@ -97,16 +125,21 @@ alter vu1p acmag = 0
 alter vu1n acmag = 0
 alter vxp acmag = 0
 alter vxn acmag = 0
+alter vb1p acmag = 0
+alter vb1n acmag = 0
 alter vr2p acmag = 0.5
 alter vr2n acmag = -0.5
 alter vu2p acmag = 0.5
 alter vu2n acmag = -0.5
+alter vb2p acmag = 0.5
+alter vb2n acmag = -0.5
 ac lin 1 50e6 50e6
 let w = 2 * pi * 50e6
 let y12 = i(vr1n) - i(vr1p)
 let y22 = i(vr2n) - i(vr2p)
 let yu12 = i(vu1n) - i(vu1p)
 let yu22 = i(vu2n) - i(vu2p)
+let yb2 = i(vb2n) - i(vb2p)
 let res_g12_us = real(y12) * 1e6
 let res_c12_ff = imag(y12) / w * 1e15
 let res_g22_us = real(y22) * 1e6
@@ -115,6 +148,8 @@ let unit_g12_us = real(yu12) * 1e6
 let unit_c12_ff = imag(yu12) / w * 1e15
 let unit_g22_us = real(yu22) * 1e6
 let unit_c22_ff = imag(yu22) / w * 1e15
+let bank_g2_us = real(yb2) * 1e6
+let bank_c2_ff = imag(yb2) / w * 1e15
 echo "res_g12_us = $&res_g12_us"
 echo "res_c12_ff = $&res_c12_ff"
 echo "res_g22_us = $&res_g22_us"
@@ -123,6 +158,8 @@ echo "unit_g12_us = $&unit_g12_us"
 echo "unit_c12_ff = $&unit_c12_ff"
 echo "unit_g22_us = $&unit_g22_us"
 echo "unit_c22_ff = $&unit_c22_ff"
+echo "bank_g2_us = $&bank_g2_us"
+echo "bank_c2_ff = $&bank_c2_ff"
 destroy all
 
 * KLU has no noise analysis in this ngspice: Sparse 1.3 from here on

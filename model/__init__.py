@@ -2,7 +2,7 @@ from model.analysis import TONE_V, figures
 from model.ladder import Ladder
 from model.params import ParameterError, read_params
 
-__version__ = "0.1.0"
+__version__ = "0.2.0"
 __all__ = ["Ladder", "ParameterError", "model_figures", "read_params"]
 
 

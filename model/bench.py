@@ -8,6 +8,7 @@ from model import ParameterError, model_figures
 
 ROOT = Path.cwd()
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+CODES = range(8)
 
 
 def fail(message):
@@ -57,16 +58,20 @@ def main():
 
     # transistor filter: the tuning search, then its response
     filter_figures, _ = run_deck(ROOT / "benches/filter_ac.sp", run_dir, header, netlist)
-    for name in ("vtune_f", "vtune_q", "x1_cm_v", "x2_cm_v", "fc_mhz"):
+    for name in ("vtune_f", "vtune_q", "ct_code", "x1_cm_v", "x2_cm_v", "fc_mhz"):
         if name not in filter_figures:
             fail(f"filter_ac printed no {name}")
+    code = filter_figures["ct_code"]
+    if code not in CODES:
+        fail(f"filter_ac printed ct_code = {code:g}, not a code of the trim")
 
-    # blocks at the pins that the search found, on the nodes' common modes
+    # blocks at the pins and the code that the search found, on the nodes' common modes
     bias = {name: filter_figures[name] for name in ("vtune_f", "vtune_q", "x1_cm_v", "x2_cm_v")}
-    _, block_log = run_deck(ROOT / "benches/model_blocks.sp", run_dir, header, netlist, bias)
+    _, block_log = run_deck(ROOT / "benches/model_blocks.sp", run_dir, header, netlist, {**bias, "ct_code": int(code)})
     params_file = run_dir / "params.txt"
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    lines = [f"* blocks at corner {corner}, " + ", ".join(f"{name} {value} V" for name, value in bias.items())]
+    lines = [f"* blocks at corner {corner}, " + ", ".join(f"{name} {value} V" for name, value in bias.items())
+             + f", ct_code {int(code)}"]
     lines += [line.strip() for line in block_log.splitlines() if FIGURE.match(line)]
     params_file.write_text("\n".join(lines) + "\n")
 
@@ -76,6 +81,9 @@ def main():
     except ParameterError as error:
         fail(str(error))
     transistor_fc = filter_figures["fc_mhz"]
+    print(f"vtune_f = {filter_figures['vtune_f']:.4f}")
+    print(f"vtune_q = {filter_figures['vtune_q']:.4f}")
+    print(f"ct_code = {int(code)}")
     print(f"transistor_fc_mhz = {transistor_fc:.4f}")
     print(f"fc_err_pct = {100 * abs(model['model_fc_mhz'] - transistor_fc) / transistor_fc:.4f}")
     for name, value in model.items():

@@ -77,11 +77,27 @@ def two_port(params, prefix):
     return g, c
 
 
+@dataclass(frozen=True)
+class Bank:
+    """Trim banks of one resonator at the code: g (S) and c (F) on X1 and on X2, diagonal."""
+
+    g: np.ndarray
+    c: np.ndarray
+
+
+def bank_of(params):
+    g = np.diag([params["bank_g1_us"], params["bank_g2_us"]]) * 1e-6
+    c = np.diag([params["bank_c1_ff"], params["bank_c2_ff"]]) * 1e-15
+    return Bank(g, c)
+
+
 def resonator_block(params):
+    """The resonator without its two trim banks, which its measured ports include."""
     g, c = two_port(params, "res")
+    bank = bank_of(params)
     k3 = np.array([[params[f"res_k3_{i}{j}_ua"] for j in "12"] for i in "12"]) * 1e-6
     noise = np.array([params["res_noise1_pa"], params["res_noise2_pa"]]) * 1e-12
-    return Block(g, c, k3, noise)
+    return Block(g - bank.g, c - bank.c, k3, noise)
 
 
 def unit_block(params):
@@ -98,11 +114,12 @@ class Ladder:
 
     scale multiplies every transconductance (VTUNE_F), loss is a conductance added to every node
     (VTUNE_Q) and shorts lists the X1 nodes whose test switch is on. The feed-forward
-    capacitances, cubic terms and noise stay as measured, so a tuned ladder serves for its
-    response only.
+    capacitances, cubic terms, noise and trim banks stay as measured, so a tuned ladder serves
+    for its response only.
     """
 
     resonators: dict
+    banks: dict
     units: dict
     gate: Block
     x1_g: float
@@ -116,8 +133,10 @@ class Ladder:
     @classmethod
     def from_params(cls, params, fixed_load=FIXED_LOAD, table=UNITS):
         resonator = resonator_block(params)
+        bank = bank_of(params)
         unit = unit_block(params)
         return cls(resonators={name: resonator for name in RESONATORS},
+                   banks={name: bank for name in RESONATORS},
                    units={instance.name: unit for instance in table},
                    gate=unit,
                    x1_g=params["x1_g_us"] * 1e-6,
@@ -140,8 +159,8 @@ class Ladder:
         for name, ports in RESONATORS.items():
             block = self.resonators[name]
             pair = np.ix_([index[node] for node in ports], [index[node] for node in ports])
-            G[pair] += self.scaled(block.g)
-            C[pair] += block.c
+            G[pair] += self.scaled(block.g) + self.banks[name].g
+            C[pair] += block.c + self.banks[name].c
 
         # units
         for unit in self.table:

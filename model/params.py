@@ -7,6 +7,7 @@ REQUIRED = (
     *(f"res_{kind}{ports}_{unit}" for ports in PORTS for kind, unit in (("g", "us"), ("c", "ff"))),
     *(f"unit_{kind}{ports}_{unit}" for ports in PORTS for kind, unit in (("g", "us"), ("c", "ff"))),
     "x1_g_us", "x1_c_ff",
+    *(f"bank_{kind}{port}_{unit}" for port in "12" for kind, unit in (("g", "us"), ("c", "ff"))),
     "res_noise1_pa", "res_noise2_pa", "unit_noise_pa",
     *(f"res_k3_{ports}_ua" for ports in PORTS),
     "unit_k3_21_ua", "unit_k3_22_ua",

@@ -11,7 +11,7 @@ import model
 import model.__main__ as command
 from model import records
 from model.analysis import NOISE_BAND, im3, integrator_phases, response_figures
-from model.ladder import FIXED_LOAD, NODES, UNITS, Ladder
+from model.ladder import FIXED_LOAD, NODES, UNITS, Bank, Ladder
 from model.montecarlo import run, spread
 from model.network import INPUT, Network, im3_dbc, integrated, output_noise, third_order
 from model.params import REQUIRED, ParameterError, read_params
@@ -31,7 +31,7 @@ IDEAL_FIGURES = {"fc_mhz": (50.00, 0.01), "bw_mhz": (4.995, 0.005), "atten40_db"
                  "atten60_db": (33.9, 0.1), "gd_ns": (127, 1), "gain_db": (-6.02, 0.01)}
 
 # the transistor filter's centre frequency at tt after tuning
-TRANSISTOR_FC_MHZ = 49.9881
+TRANSISTOR_FC_MHZ = 49.9786
 
 # the edges of the filter_ac testbench are 3.000 dB below the peak, not 10 log10(2)
 EDGE = np.sqrt(10 ** 0.3 - 1)
@@ -155,6 +155,61 @@ def test_real_parameters_centre_frequency():
     assert result["model_gain_db"] == pytest.approx(-6.02, abs=0.1)
 
 
+# trim banks
+
+def with_banks(ladder, factor):
+    banks = {name: Bank(bank.g * factor, bank.c * factor) for name, bank in ladder.banks.items()}
+    return replace(ladder, banks=banks)
+
+
+def banked_ideal():
+    # the measured ports hold the bank, so the resonator entries stay those of the ideal node
+    params = read_params(IDEAL)
+    params.update(bank_c1_ff=1000.0, bank_c2_ff=1000.0, bank_g1_us=10.0, bank_g2_us=10.0)
+    return params
+
+
+def test_bank_comes_out_of_the_resonator_ports():
+    ladder = Ladder.from_params(read_params(TT))
+    core = ladder.resonators["xb"]
+    assert core.c[0, 0] * 1e15 == pytest.approx(13799.9 - 5575.81, abs=1e-6)
+    assert core.c[1, 1] * 1e15 == pytest.approx(13799.8 - 5575.81, abs=1e-6)
+    assert core.g[1, 1] * 1e6 == pytest.approx(-36.7552 - 12.7426, abs=1e-6)
+    assert core.c[1, 0] * 1e15 == pytest.approx(-7.7359, abs=1e-6)
+    assert core.g[0, 1] * 1e6 == pytest.approx(4380.04, abs=1e-6)
+
+    # X2 carries nothing but its resonator, so its node is the measured port again
+    network = ladder.network()
+    b2 = NODES.index("B2")
+    assert network.C[b2, b2] * 1e15 == pytest.approx(13799.8, abs=1e-6)
+    assert network.G[b2, b2] * 1e6 == pytest.approx(-36.7552, abs=1e-6)
+
+
+def test_ideal_ladder_with_its_banks():
+    result = response_figures(ideal(banked_ideal()).network())
+    for name, (value, tolerance) in IDEAL_FIGURES.items():
+        assert result[name] == pytest.approx(value, abs=tolerance), name
+
+
+def pole_centre_mhz(ladder):
+    poles = ladder.network().poles()
+    return np.exp(np.mean(np.log(np.abs(poles)))) / (2 * np.pi) / 1e6
+
+
+def test_pole_centre_of_the_real_parameters():
+    assert abs(pole_centre_mhz(Ladder.from_params(read_params(TT))) / TRANSISTOR_FC_MHZ - 1) < 0.01
+
+
+# at tt the banks are 40% of the resonator's ports, which puts a dropped or doubled bank
+# outside 40 to 60 MHz, so the real parameters are judged by their poles
+@pytest.mark.parametrize("factor, direction", [(0, 1), (2, -1)])
+def test_dropped_or_doubled_bank_moves_the_centre(factor, direction):
+    result = response_figures(with_banks(ideal(banked_ideal()), factor).network())
+    assert direction * (result["fc_mhz"] - 50) > 2
+    centre = pole_centre_mhz(with_banks(Ladder.from_params(read_params(TT)), factor))
+    assert direction * (centre / TRANSISTOR_FC_MHZ - 1) > 0.25
+
+
 # noise
 
 def test_noise_of_one_node():
@@ -170,8 +225,8 @@ def test_noise_sources_of_the_ladder():
     sources = Ladder.from_params(read_params(TT)).noise_sources()
     count = {node: sum(1 for index, _ in sources if NODES[index] == node) for node in NODES}
     assert count == {"A1": 7, "A2": 1, "B1": 7, "B2": 1, "C1": 7, "C2": 1}
-    assert sum(density for _, density in sources) == pytest.approx(
-        3 * 2 * 23.6281e-12 + 18 * 3.29573e-12, rel=1e-6)
+    assert sum(density for _, density in sources) * 1e12 == pytest.approx(
+        3 * (21.5835 + 21.5842) + 18 * 3.13923, rel=1e-6)
 
 
 def test_transimpedance_of_the_ideal_ladder():
@@ -408,11 +463,13 @@ def test_command(capsys):
 def test_parameter_file_reads_ngspice_output():
     params = read_params(TT)
     assert set(params) == set(REQUIRED)
-    assert params["res_g21_us"] == -4616.04 and params["unit_g11_us"] == pytest.approx(8.21407e-5)
+    assert params["res_g21_us"] == -4378.73 and params["unit_g11_us"] == pytest.approx(9.0036e-5, rel=1e-6)
+    assert params["bank_c1_ff"] == 5575.81 and params["bank_g2_us"] == 12.7426
 
 
 @pytest.mark.parametrize("damage, message", [
     ("missing", "no unit_g21_us"),
+    ("bank", "no bank_c2_ff"),
     ("number", "line 3: res_c11_ff = '14559.9x' is not a number"),
     ("line", "line 3: not a 'name = value' line"),
     ("nan", "line 3: res_c11_ff = nan is not finite"),
@@ -421,11 +478,14 @@ def test_parameter_file_reads_ngspice_output():
 def test_bad_parameter_file(tmp_path, capsys, damage, message):
     params = read_params(TT)
     damaged = {"number": "res_c11_ff = 14559.9x", "line": "res_c11_ff 14559.9", "nan": "res_c11_ff = nan",
-               "missing": "res_c11_ff = 14559.9", "twice": "res_c11_ff = 14559.9"}[damage]
+               "missing": "res_c11_ff = 14559.9", "bank": "res_c11_ff = 14559.9",
+               "twice": "res_c11_ff = 14559.9"}[damage]
     lines = ["* damaged copy", "vtune_f = 1.564", damaged]
     lines += [f"{name} = {value!r}" for name, value in params.items() if name != "res_c11_ff"]
     if damage == "missing":
         lines = [line for line in lines if not line.startswith("unit_g21_us")]
+    if damage == "bank":
+        lines = [line for line in lines if not line.startswith("bank_c2_ff")]
     if damage == "twice":
         lines.append(damaged)
     path = tmp_path / "params.txt"

@@ -41,8 +41,8 @@ def run_bench(tmp_path, filter_lines, block_lines, status=0, environment=True):
     return done, printed, run_dir
 
 
-FILTER = ["tune: VTUNE_F 1.564 V", "vtune_f = 1.564", "vtune_q = 1.601", "x1_cm_v = 0.7961", "x2_cm_v = 0.7974",
-          "fc_mhz = 50.3", "bw_mhz = 4.94"]
+FILTER = ["tune: VTUNE_F 1.564 V", "vtune_f = 1.564", "vtune_q = 1.601", "ct_code = 5", "x1_cm_v = 0.7961",
+          "x2_cm_v = 0.7974", "fc_mhz = 50.3", "bw_mhz = 4.94"]
 BLOCKS = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"] + [
     line.strip() for line in TT.read_text().splitlines() if not line.startswith("*")]
 
@@ -55,9 +55,15 @@ def test_bench_compares_the_model_with_the_transistors(tmp_path):
     assert float(printed["transistor_fc_mhz"]) == 50.3
     assert float(printed["fc_err_pct"]) == pytest.approx(100 * (50.3 - expected) / 50.3, abs=1e-3)
 
-    # the parameter file holds the blocks' figures only, and the pins it was taken at
+    # the parameter file holds the blocks' figures only, and the pins and code it was taken at
     params = (run_dir / "params.txt").read_text()
     assert "vtune_f 1.564 V, vtune_q 1.601 V, x1_cm_v 0.7961 V" in params and "Doing analysis" not in params
+    assert params.splitlines()[0].endswith(", ct_code 5")
+
+    # the block testbench runs at the search's code
+    deck = (run_dir / "model_blocks.sp").read_text()
+    assert ".param ct_code=5\n" in deck and ".param vtune_f=1.564\n" in deck
+    assert float(printed["ct_code"]) == 5 and float(printed["vtune_q"]) == 1.601
 
 
 def test_bench_error_is_positive_both_ways(tmp_path):
@@ -68,9 +74,18 @@ def test_bench_error_is_positive_both_ways(tmp_path):
     assert float(printed["fc_err_pct"]) == pytest.approx(100 * 0.3 / (expected - 0.3), abs=1e-3)
 
 
-@pytest.mark.parametrize("case", ["no_fc", "no_common_mode", "garbled_fc", "missing_block", "garbled_block", "ngspice_error", "exit_status", "no_environment"])
+@pytest.mark.parametrize("case", ["no_fc", "no_common_mode", "garbled_fc", "no_code", "fractional_code",
+                                  "code_out_of_range", "missing_block", "missing_bank", "garbled_block",
+                                  "ngspice_error", "exit_status", "no_environment"])
 def test_bench_fails(tmp_path, case):
     filter_lines, block_lines, status, environment = list(FILTER), list(BLOCKS), 0, True
+    code = {"fractional_code": "ct_code = 2.5", "code_out_of_range": "ct_code = 8"}.get(case)
+    if code:
+        filter_lines = [line if not line.startswith("ct_code") else code for line in filter_lines]
+    if case == "no_code":
+        filter_lines = [line for line in filter_lines if not line.startswith("ct_code")]
+    if case == "missing_bank":
+        block_lines = [line for line in block_lines if not line.startswith("bank_g1_us")]
     if case == "no_fc":
         filter_lines = [line for line in filter_lines if not line.startswith("fc_mhz")]
     if case == "no_common_mode":
@@ -92,3 +107,29 @@ def test_bench_fails(tmp_path, case):
     assert done.returncode != 0
     assert "fc_err_pct" not in printed
     assert done.stderr.strip()
+    reason = {"no_code": "no ct_code", "fractional_code": "ct_code = 2.5", "code_out_of_range": "ct_code = 8",
+              "missing_bank": "no bank_g1_us"}.get(case)
+    if reason:
+        assert reason in done.stderr
+
+
+# the code pins of the block testbench, in ngspice itself
+
+def code_pins(tmp_path, code, vdd=1.8):
+    lines = [line for line in (ROOT / "benches/model_blocks.sp").read_text().splitlines()
+             if line.startswith((".param ct_bit", "vct"))]
+    assert len(lines) == 6
+    deck = ["code pins", f".param vdd={vdd} ct_code={code}", *lines,
+            "rct2 ct2 0 1k", "rct1 ct1 0 1k", "rct0 ct0 0 1k",
+            ".control", "op", "print v(ct2) v(ct1) v(ct0)", ".endc", ".end"]
+    path = tmp_path / f"code{code}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return [float(re.search(rf"^v\({pin}\) = (\S+)$", done.stdout, re.M)[1]) for pin in ("ct2", "ct1", "ct0")]
+
+
+@pytest.mark.parametrize("code, bits", [(0, (0, 0, 0)), (1, (0, 0, 1)), (3, (0, 1, 1)), (4, (1, 0, 0)),
+                                        (6, (1, 1, 0)), (7, (1, 1, 1))])
+def test_code_pins(tmp_path, code, bits):
+    assert code_pins(tmp_path, code, vdd=1.62) == pytest.approx([1.62 * bit for bit in bits], abs=1e-9)
