@@ -16,7 +16,11 @@ BIT_UNITS = [1, 2, 4]
 # series and ground switches of each bit, total width in um, and the finger they are cut into
 SWITCH_WIDTH = [40.0, 80.0, 160.0]
 SWITCH_L = 0.15
-SWITCH_FINGER = 4.0
+SWITCH_FINGER = 20.0
+# pitch of the straps of one net along a band
+STRAP_PITCH = 2.0
+# the T buses and their met3 routes clear the lines on the axis
+T_BUS_MIN = 2.6
 
 # dc path of an inner node: two devices in series, gate on VDD
 KEEPER_W = 0.42
@@ -38,7 +42,6 @@ EXIT_REACH = 1.0
 
 POLY_PITCH = 0.43
 RING = 0.4
-BAR = 0.2
 
 LAYERS = dict(nauta_ota.LAYERS, via3=(70, 44), met4=(71, 20), capm=(89, 44))
 
@@ -74,38 +77,42 @@ def fingers(width, odd=False):
     return count, round(round(width / count / 0.01) * 0.01, 2)
 
 
-def band(pen, x, y_low, count, w, nets, toward, bar_left):
-    """Vertical fingers on one diffusion, columns alternating nets[0], nets[1].
+def slots(x, w, count):
+    """count strap positions spread evenly over a band, symmetric about its centre."""
+    pitch = round(w / count, 2)
+    centre = x + w / 2
+    return [snap(centre + (n - (count - 1) / 2) * pitch) for n in range(count)]
 
-    Columns of a net listed in toward run on met1 to toward[net] (a y), the rest stop at the diffusion.
-    Poly bars 0.13 um above and below join the gates and reach left to bar_left. Returns the right
-    end of the diffusion."""
-    y_high = y_low + w
-    first = x + 0.06 + CUT / 2
-    right = first + count * POLY_PITCH + CUT / 2 + 0.06
+
+def band(pen, x, y_low, count, w, nets, spine):
+    """Horizontal fingers on one diffusion, rows alternating nets[0], nets[1] from the bottom.
+
+    The gates run left to the poly spine. Returns (y, net) of every row."""
+    centres = [y_low + 0.06 + CUT / 2 + n * POLY_PITCH for n in range(count + 1)]
+    y_high = centres[-1] + CUT / 2 + 0.06
+    right = x + w
     pen.box("diff", x, y_low, right, y_high)
     pen.box("nsdm", x - 0.125, y_low - 0.125, right + 0.125, y_high + 0.125)
-    for bar in (y_low - 0.13 - BAR, y_high + 0.13):
-        pen.box("poly", bar_left, bar, right - 0.06 - CUT - 0.055, bar + BAR)
 
-    cuts = centred(y_low + 0.06, y_high - 0.06)
-    for column in range(count + 1):
-        cx = first + column * POLY_PITCH
-        if column < count:
-            gate = cx + CUT / 2 + 0.055
-            pen.box("poly", gate, y_low - 0.13, gate + SWITCH_L, y_high + 0.13)
-        net = nets[column % 2]
-        for cy in cuts:
+    cuts = centred(x + 0.06, right - 0.06)
+    for row, cy in enumerate(centres):
+        if row < count:
+            gate = cy + CUT / 2 + 0.055
+            pen.box("poly", spine, gate, right + 0.13, gate + SWITCH_L)
+        for cx in cuts:
             pen.square("licon", cx, cy, CUT)
             pen.square("mcon", cx, cy, CUT)
-        pen.box("li", cx - CUT / 2, cuts[0] - CUT / 2 - 0.08, cx + CUT / 2, cuts[-1] + CUT / 2 + 0.08)
-        if net in toward:
-            target = toward[net]
-            low, high = sorted((target, y_low if target < y_low else y_high))
-            pen.box("met1", cx - 0.115, min(low, y_low), cx + 0.115, max(high, y_high))
-        else:
-            pen.box("met1", cx - 0.115, y_low, cx + 0.115, y_high)
-    return right
+        pen.box("li", cuts[0] - CUT / 2 - 0.08, cy - CUT / 2, cuts[-1] + CUT / 2 + 0.08, cy + CUT / 2)
+        pen.box("met1", cuts[0] - CUT / 2 - 0.06, cy - 0.115, cuts[-1] + CUT / 2 + 0.06, cy + 0.115)
+    return [(cy, nets[row % 2]) for row, cy in enumerate(centres)]
+
+
+def strap(pen, x, ys, bus_y):
+    """met2 strap from the rows at ys to a bus at bus_y, with via1 on every row."""
+    for y in ys:
+        pen.via1(x, y)
+    ends = list(ys) + [bus_y]
+    pen.box("met2", x - 0.14, min(ends) - 0.16, x + 0.14, max(ends) + 0.16)
 
 
 def keeper(pen, x, y, sign, vdd_x):
@@ -143,43 +150,53 @@ def keeper(pen, x, y, sign, vdd_x):
 def switch_block(pen, x, bit, width):
     """Series switch across the axis, a ground switch and a dc path either side, in one p+ ring.
 
-    The N half is the P half mirrored about the axis, except for the series switch, whose columns
-    alternate between the two sides. Returns the block's right edge and the x span of the T routes."""
+    Returns the block's right edge, the x span and y of the T routes, and the outer edge of the ring."""
     series_count, series_w = fingers(width, odd=True)
     ground_count, ground_w = fingers(width)
     spine = x + RING + 0.5
     start = spine + 0.4 + 0.45
 
-    half_s = series_w / 2
-    t_bus = half_s + 0.75
-    g_in = half_s + 1.5
-    g_out = g_in + ground_w
-    vss_bus = g_out + 0.75
-    dc_y = g_out + 1.5
+    series_h = series_count * POLY_PITCH + CUT + 0.12
+    t_bus = max(series_h / 2 + 0.75, T_BUS_MIN)
+    g_in = t_bus + 0.75
+    g_out = g_in + ground_count * POLY_PITCH + CUT + 0.12
+    dc_y = g_out + 0.65
     ring_in = dc_y + KEEPER_W + 0.35 + CUT / 2 + 0.08 + 0.45
     ring_out = ring_in + RING
 
-    ends = []
-    ends.append(band(pen, start, -half_s, series_count, series_w, ("TP", "TN"), {"TP": -t_bus, "TN": t_bus}, spine))
-    keepers = []
+    # bands: series about the axis, ground either side with VSS rows outermost
+    series_rows = band(pen, start, -series_h / 2, series_count, series_w, ("TP", "TN"), spine)
+    ground_rows = {}
     for sign, t_net in ((-1, "TP"), (1, "TN")):
         y_low = -g_out if sign < 0 else g_in
-        ends.append(band(pen, start, y_low, ground_count, ground_w, ("VSS", t_net),
-                         {"VSS": sign * vss_bus, t_net: sign * t_bus}, spine))
-        keepers.append((sign, start, sign * dc_y))
-    right = max(ends + [start + 2 * (0.06 + CUT + 0.055) + 2 * KEEPER_L + 0.3])
+        ground_rows[sign] = band(pen, start, y_low, ground_count, ground_w, ("VSS", t_net), spine)
+    right = max(start + series_w, start + ground_w, start + 2 * (0.06 + CUT + 0.055) + 2 * KEEPER_L + 0.3)
     vdd_x = right + 0.65
     ring_right = vdd_x + 0.75
 
-    # buses
-    for sign in (-1, 1):
-        pen.box("met1", start, sign * (t_bus - 0.25), max(ends), sign * (t_bus + 0.25))
-        pen.box("met1", start, sign * (vss_bus - 0.25), ring_right + RING, sign * (vss_bus + 0.25))
+    # T buses and straps on met2
+    # The series band's P straps take every other slot and its N straps the rest, so the band turned
+    # half a turn about its centre is itself with P and N swapped.
+    series_slots = slots(start, series_w, 2 * max(1, round(series_w / STRAP_PITCH)))
+    ground_slots = slots(start, ground_w, max(1, round(ground_w / STRAP_PITCH)))
+    for sign, t_net, first in ((-1, "TP", 0), (1, "TN", 1)):
+        bus_y = sign * t_bus
+        pen.box("met2", start - 0.4, bus_y - 0.25, right, bus_y + 0.25)
+        for sx in series_slots[first::2]:
+            strap(pen, sx, [y for y, net in series_rows if net == t_net], bus_y)
+        for sx in ground_slots:
+            strap(pen, sx, [y for y, net in ground_rows[sign] if net == t_net], bus_y)
 
-    # gate spine joins every bar, with its contact stack on the bit's line
+    # ground rows run on met1 into both sides of the ring
+    for sign in (-1, 1):
+        for y, net in ground_rows[sign]:
+            if net == "VSS":
+                pen.box("met1", x, y - 0.115, ring_right + RING, y + 0.115)
+
+    # gate spine joins every finger, with its contact stack on the bit's line
     line_y = dict(LINES)["CT%d" % bit]
-    pen.box("poly", spine, -(g_out + 0.13 + BAR), spine + 0.4, g_out + 0.13 + BAR)
-    contacts = centred(-(g_out + 0.1), g_out + 0.1, pitch=0.5)
+    pen.box("poly", spine, -g_out, spine + 0.4, g_out)
+    contacts = centred(-(g_out - 0.1), g_out - 0.1, pitch=0.5)
     for cy in contacts:
         pen.square("licon", spine + 0.2, cy, CUT)
     pen.box("li", spine + 0.2 - CUT / 2, contacts[0] - CUT / 2 - 0.08, spine + 0.2 + CUT / 2, contacts[-1] + CUT / 2 + 0.08)
@@ -187,19 +204,19 @@ def switch_block(pen, x, bit, width):
     pen.square("mcon", spine + 0.2, line_y, CUT)
     pen.stack(spine + 0.2, line_y)
 
-    # dc paths, inner end under the T route, outer end up to the ground bus
+    # dc paths, inner end under the T route, outer end up to the outermost ground row
     route = (start - 0.4, start + 2.6)
-    for sign, kx, ky in keepers:
-        inner, outer, _ = keeper(pen, kx, ky, sign, vdd_x + 0.15)
+    for sign in (-1, 1):
+        ky = sign * dc_y
+        inner, outer, _ = keeper(pen, start, ky, sign, vdd_x + 0.15)
         pen.via1(inner, ky + sign * KEEPER_W / 2)
         pen.via2(inner, ky + sign * KEEPER_W / 2)
-        pen.box("li", outer - CUT / 2, sign * (vss_bus - CUT / 2), outer + CUT / 2, ky + sign * KEEPER_W / 2)
-        pen.square("mcon", outer, sign * vss_bus, CUT)
+        vss_y = ground_rows[sign][0 if sign < 0 else -1][0]
+        pen.box("li", outer - CUT / 2, vss_y, outer + CUT / 2, ky + sign * KEEPER_W / 2)
 
         # T bus up to met3
-        t_net_y = sign * t_bus
         for cx in centred(route[0] + 0.4, route[1] - 0.4, size=0.33, pitch=0.8):
-            pen.stack(cx, t_net_y)
+            pen.via2(cx, sign * t_bus)
 
     # VDD bar on met2, across the axis
     pad = dc_y + KEEPER_W + 0.35
@@ -229,7 +246,7 @@ def switch_block(pen, x, bit, width):
             pen.square("licon", cx, cy, CUT)
             pen.square("mcon", cx, cy, CUT)
     pen.stack(ring_right + RING / 2, dict(LINES)["VSS"])
-    return ring_right + RING, route, ring_out
+    return ring_right + RING, route + (t_bus,), ring_out
 
 
 def draw_unit(pen, x1, y1):
@@ -278,7 +295,7 @@ def draw(layout):
         for bit, (left, right) in spans.items():
             pen.box("met3", left, near, right, far)
             route = routes[bit]
-            t_bus = sign * (fingers(SWITCH_WIDTH[bit], odd=True)[1] / 2 + 0.75)
+            t_bus = sign * route[2]
             pen.box("met3", route[0], t_bus - sign * 0.165, route[1], near)
         for n in range(len(columns)):
             left = x0 + n * pitch + PLATE_SURROUND

@@ -4,7 +4,7 @@ Resonator layout
 layout/resonator.py draws the resonator with klayout.db and writes build/gds/resonator.gds
 (``make gds``). It places two nauta_ota cells from layout/nauta_ota.py, four cap_mim_m3_1 halves
 of 31.2 x 31.2 um and two cap_trim banks from layout/cap_trim.py, and wires every net with
-explicit shapes. The cell is 614.85 x 89.17 um (54,823 um2 by the sign-off area figure).
+explicit shapes. The cell is 614.85 x 88.13 um (54,214 um2 by the sign-off area figure).
 
 .. image:: ../resonator_layout.png
 
@@ -31,11 +31,35 @@ end, bit 1 the next two and bit 0 the one next to the exit bars. The units of a 
 bottom plate, and the top plates of a side are joined on met4. Each bit has its own switch block on
 the axis, centred under its bottom plates.
 
-A switch block contains the series switch, with vertical fingers across the axis, and the two
-ground switches in bands above and below it, all cut into fingers of about 4 um and gated from one
-poly spine. The two dc-path devices of each side share one diffusion, with their inner node left
-uncontacted, beyond the ground band of that side. A p+ tap ring on met1 surrounds every block. Five met3
-lines run along the axis through both banks and carry CT0, CT1, CT2, VSS and VDD.
+A switch block contains the series switch on the axis and a ground switch in a band either side
+of it. The gates run along the axis, so every switch is a stack of horizontal fingers of about
+20 um, and all of them join one poly spine at the left end of the block, which is contacted to the
+bit's code line. Source and drain rows alternate on met1. Every T row is strapped on met2 to a T bus
+between the series switch and the ground switch of its side, and the bus rises to met3 under the
+route to the bit's bottom plates. The ground switches have VSS rows at both edges, and these rows run
+on met1 into the tap ring on both sides. The two dc-path devices of each side share one diffusion,
+with their inner node left uncontacted, beyond the ground switch of that side. A p+ tap ring on met1
+surrounds every block. Five met3 lines run along the axis through both banks and carry CT0, CT1,
+CT2, VSS and VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Series switch
+     - Each ground switch
+   * - 0
+     - 3 fingers of 13.33 um
+     - 2 fingers of 20 um
+   * - 1
+     - 5 fingers of 16 um
+     - 4 fingers of 20 um
+   * - 2
+     - 9 fingers of 17.78 um
+     - 8 fingers of 20 um
+
+Every finger is extracted as a device of its own, so the two banks add 114 transistors to the
+extracted resonator, which holds 518 in all.
 
 In each gap between a bank and the integrators, VDD and VSS step down on met3 to the buses of the
 same name, and the code bits drop on met4 to three met5 lines that cross the integrators under the
@@ -74,9 +98,11 @@ and the stubs of a pair are equal in length.
 
 In a trim bank the N half is the P half mirrored about the axis. This covers the units, the bottom
 plates, the met3 routes from each bottom plate to its T bus, the ground switches, the dc paths and
-the exit bars. The series switch cannot be mirrored, because its columns alternate between T_P and
-T_N. Its finger count is made odd, so that each side gets the same number of columns. The unit side, the fixed MIM side and the switch widths are constants at the top of the
-two scripts.
+the exit bars. The series switch cannot be mirrored, because its rows alternate between T_P and
+T_N. Its finger count is made odd, so that each side gets the same number of rows, one of them at an
+edge. Its T_P straps take every other place along the band and its T_N straps the rest, so the band
+turned half a turn about its centre is itself with T_P and T_N swapped. The unit side, the fixed MIM
+side, the switch widths and the finger width are constants at the top of the two scripts.
 
 Node capacitance
 ----------------
@@ -91,29 +117,65 @@ halves of 31.2 um and trim units of 29.5 um. Supply pins here include CT2, CT1 a
      - To VSS and the other supply pins
      - Across the pair
    * - X1P
-     - 78.2 fF
-     - 107.8 fF
+     - 78.0 fF
+     - 107.6 fF
      - 213 fF
    * - X1N
-     - 69.5 fF
-     - 103.4 fF
+     - 69.4 fF
+     - 103.3 fF
      - 213 fF
    * - X2P
-     - 66.4 fF
-     - 98.5 fF
+     - 66.3 fF
+     - 98.4 fF
      - 222 fF
    * - X2N
-     - 76.0 fF
-     - 100.8 fF
+     - 75.9 fF
+     - 100.6 fF
      - 222 fF
 
 Each node also couples 307, 152 and 75 fF to the inner nodes of bits 2, 1 and 0 of its own bank,
 beside the MIM devices. Most of this is the met4 top plate over the met3 bottom plate, which Magic
-counts at 84 aF/um2 as it does on the fixed halves. These couplings, and the capacitance of every
-inner node to VSS, agree between the P and N sides within 0.15 fF. The differences between P and N
-in the table come mostly from the integrators, as on the earlier layout, and from the CT2 line, which runs
-1.6 um beside the X1P track across the integrators and adds about 7.5 fF to X1P alone. The sign-off
-figure resonator.wiring_fF is 4511 fF.
+counts at 84 aF/um2 as it does on the fixed halves. These couplings are the same on the P and N
+sides. The differences between P and N in the table come mostly from the integrators, as on the
+earlier layout, and from the CT2 line, which runs 1.6 um beside the X1P track across the integrators
+and adds about 7.5 fF to X1P alone. The sign-off figure resonator.wiring_fF is 4524 fF.
+
+The inner nodes of both banks extract alike. Their capacitance to all supply pins together agrees
+between the P and N sides within 0.03 fF. To VSS alone the sides differ by up to 0.51 fF, because the
+T_P straps of the series switch pass under the VSS and VDD lines and the T_N straps under the code
+lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - T_P to the supply pins
+     - T_N to the supply pins
+     - T_P to VSS
+     - T_N to VSS
+     - T_P to T_N
+   * - 2
+     - 100.05 fF
+     - 100.03 fF
+     - 91.16 fF
+     - 91.09 fF
+     - 33.0 fF
+   * - 1
+     - 53.07 fF
+     - 53.05 fF
+     - 47.60 fF
+     - 47.33 fF
+     - 16.3 fF
+   * - 0
+     - 30.58 fF
+     - 30.57 fF
+     - 27.07 fF
+     - 26.56 fF
+     - 8.2 fF
+
+With fingers of about 4 um the inner nodes had 88.6, 44.8 and 24.3 fF to VSS and 27.8, 13.5 and
+6.9 fF across the pair, so the wider fingers add about 3 fF to VSS and 5 fF across the pair on
+bit 2.
 
 Tuning with the extracted resonator
 -----------------------------------
@@ -136,4 +198,5 @@ Layout fault
 ------------
 tests/faults/uncrossed_return.patch draws xret's inputs uncrossed (X2P on its INP bus and X2N on
 its INN bus). The faults group of resonator.toml remakes the GDS with the patch and expects LVS to
-fail. Applied to a copy of this layout it did, on the wiring of xret's main fingers.
+fail. With the patch applied to this layout, ``signoff run signoff/resonator.toml --only lvs``
+failed on the wiring of xret's main fingers. The faults group itself was not run on this layout.
