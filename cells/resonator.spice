@@ -9,10 +9,10 @@ xret X2N X2P X1P X1N VTUNE_F VTUNE_Q VDD NBIAS VSS nauta_ota
 
 * fixed floating node capacitors, halves in antiparallel so both sides carry the same bottom plate
 * sized for the slow corners on code 0 and tt on code 3
-xc1a X1P X1N sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xc1b X1N X1P sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xc2a X2P X2N sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-xc2b X2N X2P sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
+xc1a X1P X1N sky130_fd_pr__cap_mim_m3_1 w=30.0 l=30.0
+xc1b X1N X1P sky130_fd_pr__cap_mim_m3_1 w=30.0 l=30.0
+xc2a X2P X2N sky130_fd_pr__cap_mim_m3_1 w=30.0 l=30.0
+xc2b X2N X2P sky130_fd_pr__cap_mim_m3_1 w=30.0 l=30.0
 
 * trim banks on one code: both nodes scale together, so the resonator's
 * admittance at X1, and with it every coupling ratio, holds at every code

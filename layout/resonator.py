@@ -9,7 +9,7 @@ import cap_trim  # noqa: E402
 import nauta_ota  # noqa: E402
 
 # fixed node capacitor halves, capm side in um
-MIM_SIDE = 31.2
+MIM_SIDE = 30.0
 
 LAYERS = {
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
