@@ -11,7 +11,9 @@ vinp inp 0 dc 0 ac 0.5
 vinn inn 0 dc 0 ac -0.5
 rsp inp inpd 50
 rsn inn innd 50
-xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
+* the filter's own VTUNE_F current, apart from the blocks beside it
+vfpin vtf fpin 0
+xdut inpd innd outp outn vdd fpin vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
 cldp outp 0 100f
 cldn outn 0 100f
 
@@ -29,7 +31,10 @@ vkn kn cm dc 0 ac 0
 xota jp jn kp kn vtf vtq vdd nbias 0 nauta_ota
 xbias nbias vcmx vdd vtf 0 bias
 .include cells/ladder_bpf.spice
-.include benches/tune.inc
+.control
+set tune_current_source = vfpin
+.endc
+.include benches/filter_tune.inc
 .control
 * unit transconductance and its ratio to the integrator's
 op

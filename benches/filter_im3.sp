@@ -18,7 +18,7 @@ xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
 cldp outp 0 100f
 cldn outn 0 100f
 .include cells/ladder_bpf.spice
-.include benches/tune.inc
+.include benches/filter_tune.inc
 .control
 * 1 us to settle, then a coherent 2 us window
 * the resonators are extracted and flat, so a follower output is xfwd_folp, not xfwd.folp

@@ -15,7 +15,7 @@ xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
 cldp outp 0 100f
 cldn outn 0 100f
 .include cells/ladder_bpf.spice
-.include benches/tune.inc
+.include benches/filter_tune.inc
 .control
 * KLU, which the search runs on, has no noise analysis in this ngspice: back to Sparse 1.3
 option sparse

@@ -19,7 +19,7 @@ xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
 cldp outp 0 100f
 cldn outn 0 100f
 .include cells/ladder_bpf.spice
-.include benches/tune.inc
+.include benches/filter_tune.inc
 .control
 * start from the shorted state, released at 20 ns with 1 ns edges
 let hold = $vdd_on

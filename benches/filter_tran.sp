@@ -9,9 +9,13 @@ vrampf vtf vtf0 pwl(0 0 1 0)
 vrampq vtq vtq0 pwl(0 0 1 0)
 vsb sb 0 0
 vsc sc 0 0
-vct2 ct2 0 0
-vct1 ct1 0 0
-vct0 ct0 0 0
+* code pins ramp with VDD, so no pin is above the supply during power-up
+vct2 ct2s 0 0
+vct1 ct1s 0 0
+vct0 ct0s 0 0
+vrampc2 ct2 ct2s pwl(0 0 1 0)
+vrampc1 ct1 ct1s pwl(0 0 1 0)
+vrampc0 ct0 ct0s pwl(0 0 1 0)
 * tone train, 100 mV peak differential: 50 MHz over 1-2 us, 40 MHz over 2-3 us, 60 MHz over 3-4 us
 * each tone is stopped by its own negative copy, started a whole number of periods later
 vinp inp t1p dc 0 ac 0.5 sin(0 0.05 50e6 1u)
@@ -30,7 +34,7 @@ xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
 cldp outp 0 100f
 cldn outn 0 100f
 .include cells/ladder_bpf.spice
-.include benches/tune.inc
+.include benches/filter_tune.inc
 .control
 * small-signal gain at 50 MHz, pins to output
 ac lin 1 50e6 50e6
@@ -46,6 +50,12 @@ let rampq = -$vq
 alter @vrampd[pwl] = [ 0 $&rampd 100n 0 ]
 alter @vrampf[pwl] = [ 0 $&rampf 100n 0 ]
 alter @vrampq[pwl] = [ 0 $&rampq 100n $&rampq 200n 0 ]
+let rampc2 = -$ct_bits[1] * $vdd_on
+let rampc1 = -$ct_bits[2] * $vdd_on
+let rampc0 = -$ct_bits[3] * $vdd_on
+alter @vrampc2[pwl] = [ 0 $&rampc2 100n 0 ]
+alter @vrampc1[pwl] = [ 0 $&rampc1 100n 0 ]
+alter @vrampc0[pwl] = [ 0 $&rampc0 100n 0 ]
 save outp outn inpd innd vvdd#branch vtf#branch vtq#branch
 tran 0.4n 4u 0 0.4n
 

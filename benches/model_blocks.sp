@@ -2,6 +2,10 @@ model parameters of the blocks at the pins that the filter search found
 vvdd vdd 0 {vdd}
 vtf vtf 0 {vtune_f}
 vtq vtq 0 {vtune_q}
+* trim code pins at 0 or VDD
+vct2 ct2 0 {vdd * floor(ct_code / 4)}
+vct1 ct1 0 {vdd * (floor(ct_code / 2) - 2 * floor(ct_code / 4))}
+vct0 ct0 0 {vdd * (ct_code - 2 * floor(ct_code / 2))}
 xbias nbias vcmx vdd vtf 0 bias
 
 * every port pair sits on the common mode that its nodes have in the tuned filter, plus a
@@ -21,7 +25,7 @@ vr1p r1p e1p dc 0 ac 0
 vr1n r1n e1n dc 0 ac 0
 vr2p r2p e2p dc 0 ac 0
 vr2n r2n e2n dc 0 ac 0
-xres r1p r1n r2p r2n vtf vtq vdd nbias 0 resonator
+xres r1p r1n r2p r2n vtf vtq vdd nbias 0 ct2 ct1 ct0 resonator
 
 * unit: port 1 is its input, port 2 its output, both on X1 nodes
 eu1p f1p cm1 d1 0 0.5

@@ -11,7 +11,9 @@ vinp inp 0 dc 0 ac 0.5
 vinn inn 0 dc 0 ac -0.5
 rsp inp inpd 50
 rsn inn innd 50
-xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
+* the filter's own VTUNE_F current, apart from the blocks beside it
+vfpin vtf fpin 0
+xdut inpd innd outp outn vdd fpin vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
 cldp outp 0 100f
 cldn outn 0 100f
 
@@ -51,7 +53,10 @@ xm18 mi mo vtf 0 finger
 xm19 mi mo vtf 0 finger
 xm20 mi mo vtf 0 finger
 .include cells/ladder_bpf.spice
-.include benches/tune.inc
+.control
+set tune_current_source = vfpin
+.endc
+.include benches/filter_tune.inc
 .control
 op
 let vcmv = v(xdut.vcm)

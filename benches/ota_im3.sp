@@ -11,7 +11,9 @@ vinp inp 0 dc 0 ac 0.5
 vinn inn 0 dc 0 ac -0.5
 rsp inp inpd 50
 rsn inn innd 50
-xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
+* the filter's own VTUNE_F current, apart from the blocks beside it
+vfpin vtf fpin 0
+xdut inpd innd outp outn vdd fpin vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
 cldp outp 0 100f
 cldn outn 0 100f
 
@@ -60,7 +62,10 @@ vmlcp lcop cmo 0
 vmlcn lcon cmo 0
 
 .include cells/ladder_bpf.spice
-.include benches/tune.inc
+.control
+set tune_current_source = vfpin
+.endc
+.include benches/filter_tune.inc
 .control
 
 * node swing per tone from the tuned filter, 100 mV peak per tone at its input

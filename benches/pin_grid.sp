@@ -15,7 +15,7 @@ xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
 cldp outp 0 100f
 cldn outn 0 100f
 .include cells/ladder_bpf.spice
-.include benches/tune.inc
+.include benches/filter_tune.inc
 .control
 * every operating point starts from a latched common mode (the search's nodesets)
 set cm_worst = 0

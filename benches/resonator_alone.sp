@@ -2,13 +2,16 @@ resonator alone between its input and termination units, tuned
 vvdd vdd 0 {vdd}
 vtf vtf 0 1.6
 vtq vtq 0 1.6
+vct2 ct2 0 0
+vct1 ct1 0 0
+vct0 ct0 0 0
 xbias nbias vcm vdd vtf 0 bias
 
 * input drive on the units' gates, around VCM
 vgp gp vcm dc 0 ac 0.5
 vgn gn vcm dc 0 ac -0.5
 
-xdut x1p x1n x2p x2n vtf vtq vdd nbias 0 resonator
+xdut x1p x1n x2p x2n vtf vtq vdd nbias 0 ct2 ct1 ct0 resonator
 
 * the loads of resonator A's outer node in the filter
 xin1 gp gn x1p x1n vtf 0 gm_unit
@@ -41,116 +44,33 @@ cwn x1n 0 30f
 .nodeset v(x1p)=1.2 v(x1n)=1.2 v(x2p)=0.3 v(x2n)=0.3
 
 .control
-set vf = 1.60
-set dq = 0
-set tune_failed = 0
+set tune_vdd = vdd
+set tune_vcm = vcm
+set tune_f_source = vtf
+set tune_q_source = vtq
+set tune_current_source = vtf
+set tune_code_sources = ( vct2 vct1 vct0 )
+* b is shorted throughout
+set tune_short_sources = ( )
+set tune_x1_pos = ( x1p )
+set tune_x1_neg = ( x1n )
+set tune_x2_pos = ( x2p )
+set tune_x2_neg = ( x2n )
+set tune_a_pos = x1p
+set tune_a_neg = x1n
 
-* step 1: VTUNE_F for the peak at 50 MHz
-* step 2: VTUNE_Q - VTUNE_F for unity gain at 50 MHz, input units into the termination
-repeat 2
-  foreach stepf 1 0
-    if $stepf = 1
-      set lo = 1.10
-      set hi = 2.10
-      set trials = 14
-    else
-      set lo = -0.20
-      set hi = 0.20
-      set trials = 12
-    end
-    set n = 0
-    repeat 14
-      if $tune_failed = 0 and $n < $trials
-        if $n = 0
-          set x = $lo
-        else
-          if $n = 1
-            set x = $hi
-          else
-            let xv = ($lo + $hi) / 2
-            set x = "$&xv"
-          end
-        end
-        if $stepf = 1
-          alter vtf = $x
-          let vqv = $x + $dq
-        else
-          alter vtf = $vf
-          let vqv = $vf + $x
-        end
-        set vq = "$&vqv"
-        alter vtq = $vq
+* step 2: unity gain at 50 MHz, input units into the termination
+set tune_out_pos = x1p
+set tune_out_neg = x1n
+set tune_in_pos = gp
+set tune_in_neg = gn
+set tune_gain = 1
+set tune_alone = 1
+.endc
+.include benches/tune.inc
 
-        op
-        let cm = vector(2)
-        let cm[0] = abs((v(x1p) + v(x1n)) / 2 - v(vcm))
-        let cm[1] = abs((v(x2p) + v(x2n)) / 2 - v(vcm))
-        let cmmax = maximum(cm)
-        set cmerr = "$&cmmax"
-        if cmmax > 0.1
-          echo "tune: common mode $cmerr V from VCM at trial $x, VTUNE_Q = $vq"
-          set tune_failed = 1
-        end
-        destroy all
-
-        ac lin 3 49.9e6 50.1e6
-        let h = (v(x1p) - v(x1n)) / (v(gp) - v(gn))
-        if $stepf = 1
-          let crit = mag(h[2]) - mag(h[0])
-        else
-          let crit = mag(h[1]) - 1
-        end
-        * a negative group delay is a negative loss: count it as too little loss
-        let gdv = -ph(h[2] / h[0]) / (2 * pi * 0.2e6)
-        if $stepf = 0
-          if gdv <= 0
-            let crit = 1
-          end
-        end
-        set crit = "$&crit"
-        destroy all
-
-        if $n = 0
-          set crit_lo = $crit
-        else
-          let side = $crit * $crit_lo
-          if $n = 1
-            if side >= 0
-              echo "tune: step $stepf target not bracketed by $lo .. $hi"
-              set tune_failed = 1
-            end
-          else
-            if side > 0
-              set lo = $x
-            else
-              set hi = $x
-            end
-          end
-        end
-        let nv = $n + 1
-        set n = "$&nv"
-        destroy all
-      end
-    end
-    let xv = ($lo + $hi) / 2
-    if $stepf = 1
-      set vf = "$&xv"
-    else
-      set dq = "$&xv"
-    end
-    destroy all
-  end
-end
-if $tune_failed = 1
-  echo "tune: search failed"
-  quit 1
-end
-
+.control
 * tuned response
-alter vtf = $vf
-let vqv = $vf + $dq
-set vq = "$&vqv"
-alter vtq = $vq
 op
 let cm = vector(2)
 let cm[0] = abs((v(x1p) + v(x1n)) / 2 - v(vcm))
@@ -178,7 +98,5 @@ if $cmfinal > 0.1 or gd <= 0
   echo "tune: tuned resonator latched or has negative loss"
   quit 1
 end
-echo "vtune_f = $vf"
-echo "vtune_q = $vq"
 .endc
 .end

@@ -1,49 +1,155 @@
 * shared tuning search, after dishal's first step
-* the including deck names: xdut (ladder_bpf) with its outputs on outp and outn and its
-* supply on vdd, the sources vtf, vtq, vsb and vsc, and an ac drive of +-0.5 on the inputs
-
-* start every operating point from a latched common mode, so a latch is found
-* rather than the metastable balanced point
-.nodeset v(xdut.ax1p)=1.2 v(xdut.ax1n)=1.2 v(xdut.ax2p)=0.3 v(xdut.ax2n)=0.3
-.nodeset v(xdut.bx1p)=1.2 v(xdut.bx1n)=1.2 v(xdut.bx2p)=0.3 v(xdut.bx2n)=0.3
-.nodeset v(outp)=1.2 v(outn)=1.2 v(xdut.cx2p)=0.3 v(xdut.cx2n)=0.3
 
 .control
+* trim code rule
+* C(code) = dC * (ct_base_steps + code). The thresholds are the predicted VTUNE_F and proxy at
+* half a code step below tt's own code, from the "half a step below" log lines of filter_ac and
+* resonator_alone at tt, so tt and its samples sit mid-step. The proxy is the VTUNE_F pin's
+* current in mA per dC of node capacitance, read from either sign of the source. The resonator
+* alone has fewer loads on its pin, so it has its own proxy threshold.
+set ct_tt_code = 3
+set ct_base_steps = 5.3
+set ct_vf_threshold = 1.4892
+set ct_proxy_threshold = 1.0734
+set ct_proxy_threshold_alone = 0.3656
+set ct_vf_ceiling = 1.93
+
+* names from the including deck
+if $?tune_vdd = 0 or $?tune_vcm = 0 or $?tune_f_source = 0 or $?tune_q_source = 0 or $?tune_current_source = 0 or $?tune_code_sources = 0 or $?tune_short_sources = 0
+  echo "tune: the deck has not named its supply, VCM, pin sources or short sources"
+  quit 1
+end
+if $?tune_x1_pos = 0 or $?tune_x1_neg = 0 or $?tune_x2_pos = 0 or $?tune_x2_neg = 0 or $?tune_a_pos = 0 or $?tune_a_neg = 0
+  echo "tune: the deck has not named its node pairs"
+  quit 1
+end
+if $?tune_out_pos = 0 or $?tune_out_neg = 0 or $?tune_in_pos = 0 or $?tune_in_neg = 0 or $?tune_gain = 0 or $?tune_alone = 0
+  echo "tune: the deck has not named its gain target"
+  quit 1
+end
+if $#tune_x1_pos <> $#tune_x1_neg or $#tune_x2_pos <> $#tune_x2_neg or $#tune_code_sources <> 3
+  echo "tune: node pair lists of unequal length, or not three code sources"
+  quit 1
+end
+if $tune_alone = 1
+  set ct_proxy_threshold = $ct_proxy_threshold_alone
+end
+
 op
-let vddval = v(vdd)
+let vddval = v($tune_vdd)
 set vdd_on = "$&vddval"
 destroy all
 
-* capacitor trim code (placeholder: fixed)
-set ct_code = 3
-let ctv = $ct_code
-let b2 = floor(ctv / 4)
-let b1 = floor((ctv - 4 * b2) / 2)
-let b0 = ctv - 4 * b2 - 2 * b1
-let v2 = b2 * $vdd_on
-let v1 = b1 * $vdd_on
-let v0 = b0 * $vdd_on
-alter vct2 = $&v2
-alter vct1 = $&v1
-alter vct0 = $&v0
-destroy all
-
+set ct_code = $ct_tt_code
+set retune = 0
 set vf = 1.60
 set dq = 0
 set tune_failed = 0
 
-* each step brackets its target, halves the bracket a few times, then closes in by
-* regula falsi with the illinois rule; the second pass starts from a narrow bracket
-* around the first pass's answer
-set pass = 1
-repeat 2
-  * step 1: resonator A alone, VTUNE_F for the peak at 50 MHz
-  * step 2: whole filter, VTUNE_Q - VTUNE_F for -6.02 dB at 50 MHz
-  foreach stepf 1 0
+* jobs: 1 tunes A over the wide window at tt's code, 2 predicts the code, 3 tunes A again
+* over the wide window if the code changed, 4 sets dq over its wide window, 5 tunes A over
+* the narrow window around its answer, 6 sets dq over its narrow window.
+* Job 1 or 3 is the first pass of step 1 (shorts on, dq = 0), so its answer is kept.
+foreach job 1 2 3 4 5 6
+  set search = 1
+  if $job = 2 or $tune_failed = 1
+    set search = 0
+  end
+  if $job = 3 and $retune = 0
+    set search = 0
+  end
+
+  * code prediction from the pin current at the tuned point and 0.1 V above it
+  if $job = 2 and $tune_failed = 0
+    foreach source $tune_short_sources
+      alter $source = $vdd_on
+    end
+    alter $tune_f_source = $vf
+    alter $tune_q_source = $vf
+    op
+    let cur1 = abs(i($tune_current_source)) * 1e3
+    set cur1 = "$&cur1"
+    destroy all
+    let vupv = $vf + 0.1
+    set vup = "$&vupv"
+    alter $tune_f_source = $vup
+    alter $tune_q_source = $vup
+    op
+    let cur2 = abs(i($tune_current_source)) * 1e3
+    set cur2 = "$&cur2"
+    destroy all
+    if $cur1 <= 0 or $cur2 <= $cur1
+      echo "tune: VTUNE_F pin current $cur1 mA at $vf V and $cur2 mA at $vup V does not rise"
+      set tune_failed = 1
+    end
+  end
+  if $job = 2 and $tune_failed = 0
+    * I = a (V - V0)^2, so the tuned gm, and with it C, grows as V - V0
+    let slope = (sqrt($cur2) - sqrt($cur1)) / 0.1
+    let drive = sqrt($cur1) / slope
+    let cm_here = $ct_base_steps + $ct_code
+    let proxy_here = $cur1 / cm_here
+    let vzero = $vf - drive
+    let rhalf = (cm_here - 0.5) / cm_here
+    let vhalf = vzero + drive * rhalf
+    let phalf = proxy_here * rhalf
+    echo "tune: code $ct_code at $vf V, proxy $&proxy_here mA/dC, V0 $&vzero V"
+    echo "tune: half a step below: VTUNE_F $&vhalf V, proxy $&phalf mA/dC"
+
+    * lowest code that reaches both thresholds, else the highest under the ceiling
+    set pick = -1
+    set below = 0
+    set code = 0
+    repeat 8
+      let ratio = ($ct_base_steps + $code) / cm_here
+      let vcode = vzero + drive * ratio
+      let pcode = proxy_here * ratio
+      if vcode <= $ct_vf_ceiling
+        set below = $code
+        if $pick = -1 and vcode >= $ct_vf_threshold and pcode >= $ct_proxy_threshold
+          set pick = $code
+        end
+      end
+      let codev = $code + 1
+      set code = "$&codev"
+    end
+    if $pick = -1
+      set pick = $below
+    end
+    if $pick <> $ct_code
+      set retune = 1
+    end
+    set ct_code = $pick
+    destroy all
+  end
+
+  if $search = 1
+    * code pins at 0 or VDD
+    let ctv = $ct_code
+    let b2 = floor(ctv / 4)
+    let b1 = floor((ctv - 4 * b2) / 2)
+    let b0 = ctv - 4 * b2 - 2 * b1
+    set ct_bits = ( "$&b2" "$&b1" "$&b0" )
+    set bit = 1
+    repeat 3
+      let pinv = $ct_bits[$bit] * $vdd_on
+      alter $tune_code_sources[$bit] = $&pinv
+      let bitv = $bit + 1
+      set bit = "$&bitv"
+    end
+    destroy all
+
+    * step 1: resonator A alone, VTUNE_F for the peak at 50 MHz
+    * step 2: whole filter, VTUNE_Q - VTUNE_F for the deck's gain at 50 MHz
+    set stepf = 1
+    if $job = 4 or $job = 6
+      set stepf = 0
+    end
     if $stepf = 1
-      alter vsb = $vdd_on
-      alter vsc = $vdd_on
-      if $pass = 1
+      foreach source $tune_short_sources
+        alter $source = $vdd_on
+      end
+      if $job < 5
         set lo = 1.10
         set hi = 2.10
         set halvings = 5
@@ -55,9 +161,10 @@ repeat 2
         set halvings = 2
       end
     else
-      alter vsb = 0
-      alter vsc = 0
-      if $pass = 1
+      foreach source $tune_short_sources
+        alter $source = 0
+      end
+      if $job = 4
         set lo = -0.20
         set hi = 0.20
         set halvings = 4
@@ -69,6 +176,9 @@ repeat 2
         set halvings = 2
       end
     end
+
+    * each step brackets its target, halves the bracket a few times, then closes in by
+    * regula falsi with the illinois rule
     let trialsv = $halvings + 5
     set trials = "$&trialsv"
     set kept = 0
@@ -90,26 +200,36 @@ repeat 2
           end
         end
         if $stepf = 1
-          alter vtf = $x
+          alter $tune_f_source = $x
           let vqv = ($x) + ($dq)
         else
-          alter vtf = $vf
+          alter $tune_f_source = $vf
           let vqv = ($vf) + ($x)
         end
         set vq = "$&vqv"
-        alter vtq = $vq
+        alter $tune_q_source = $vq
 
         * common modes against VCM
         op
-        let vcm = v(xdut.vcm)
-        let cm = vector(6)
-        let cm[0] = abs((v(xdut.ax1p) + v(xdut.ax1n)) / 2 - vcm)
-        let cm[1] = abs((v(xdut.ax2p) + v(xdut.ax2n)) / 2 - vcm)
-        let cm[2] = abs((v(xdut.bx1p) + v(xdut.bx1n)) / 2 - vcm)
-        let cm[3] = abs((v(xdut.bx2p) + v(xdut.bx2n)) / 2 - vcm)
-        let cm[4] = abs((v(outp) + v(outn)) / 2 - vcm)
-        let cm[5] = abs((v(xdut.cx2p) + v(xdut.cx2n)) / 2 - vcm)
-        let cmmax = maximum(cm)
+        let cmmax = 0
+        set pair = 1
+        repeat $#tune_x1_pos
+          let cmv = abs((v($tune_x1_pos[$pair]) + v($tune_x1_neg[$pair])) / 2 - v($tune_vcm))
+          if cmv > cmmax
+            let cmmax = cmv
+          end
+          let pairv = $pair + 1
+          set pair = "$&pairv"
+        end
+        set pair = 1
+        repeat $#tune_x2_pos
+          let cmv = abs((v($tune_x2_pos[$pair]) + v($tune_x2_neg[$pair])) / 2 - v($tune_vcm))
+          if cmv > cmmax
+            let cmmax = cmv
+          end
+          let pairv = $pair + 1
+          set pair = "$&pairv"
+        end
         set cmerr = "$&cmmax"
         if cmmax > 0.1
           echo "tune: common mode $cmerr V from VCM at trial $x, VTUNE_Q = $vq"
@@ -120,11 +240,11 @@ repeat 2
         * three points around 50 MHz
         ac lin 3 49.9e6 50.1e6
         if $stepf = 1
-          let h = v(xdut.ax1p) - v(xdut.ax1n)
+          let h = v($tune_a_pos) - v($tune_a_neg)
           let crit = mag(h[2]) - mag(h[0])
         else
-          let h = (v(outp) - v(outn)) / (v(xdut.gp) - v(xdut.gn))
-          let crit = mag(h[1]) - 0.5
+          let h = (v($tune_out_pos) - v($tune_out_neg)) / (v($tune_in_pos) - v($tune_in_neg))
+          let crit = mag(h[1]) - $tune_gain
         end
         * a negative group delay is a negative loss, which the magnitude alone
         * cannot tell from the mirror positive loss: count it as too little loss
@@ -148,7 +268,7 @@ repeat 2
             set weight_hi = $crit
             let side = ($crit) * ($crit_lo)
             if side >= 0
-              echo "tune: step $stepf target not bracketed by $lo .. $hi"
+              echo "tune: job $job target not bracketed by $lo .. $hi at code $ct_code"
               set tune_failed = 1
             end
           else
@@ -192,63 +312,77 @@ repeat 2
     end
     destroy all
   end
-  set pass = 2
 end
 
 * leave the filter tuned, and check it: common modes, and a positive group
 * delay for resonator A alone and for the whole filter
-alter vtf = $vf
+alter $tune_f_source = $vf
 let vqv = $vf + $dq
 set vq = "$&vqv"
-alter vtq = $vq
-alter vsb = $vdd_on
-alter vsc = $vdd_on
+alter $tune_q_source = $vq
+foreach source $tune_short_sources
+  alter $source = $vdd_on
+end
 ac lin 3 49.9e6 50.1e6
-let h = v(xdut.ax1p) - v(xdut.ax1n)
+let h = v($tune_a_pos) - v($tune_a_neg)
 let gda = -ph(h[2] / h[0]) / (2 * pi * 0.2e6)
 set gd_a = "$&gda"
 destroy all
-alter vsb = 0
-alter vsc = 0
+foreach source $tune_short_sources
+  alter $source = 0
+end
 op
-let vcm = v(xdut.vcm)
-let cm = vector(6)
-let cm[0] = abs((v(xdut.ax1p) + v(xdut.ax1n)) / 2 - vcm)
-let cm[1] = abs((v(xdut.ax2p) + v(xdut.ax2n)) / 2 - vcm)
-let cm[2] = abs((v(xdut.bx1p) + v(xdut.bx1n)) / 2 - vcm)
-let cm[3] = abs((v(xdut.bx2p) + v(xdut.bx2n)) / 2 - vcm)
-let cm[4] = abs((v(outp) + v(outn)) / 2 - vcm)
-let cm[5] = abs((v(xdut.cx2p) + v(xdut.cx2n)) / 2 - vcm)
-let cmmax = maximum(cm)
+let cmmax = 0
+let x1sum = 0
+let x2sum = 0
+set pair = 1
+repeat $#tune_x1_pos
+  let cmv = (v($tune_x1_pos[$pair]) + v($tune_x1_neg[$pair])) / 2
+  let x1sum = x1sum + cmv
+  if abs(cmv - v($tune_vcm)) > cmmax
+    let cmmax = abs(cmv - v($tune_vcm))
+  end
+  let pairv = $pair + 1
+  set pair = "$&pairv"
+end
+set pair = 1
+repeat $#tune_x2_pos
+  let cmv = (v($tune_x2_pos[$pair]) + v($tune_x2_neg[$pair])) / 2
+  let x2sum = x2sum + cmv
+  if abs(cmv - v($tune_vcm)) > cmmax
+    let cmmax = abs(cmv - v($tune_vcm))
+  end
+  let pairv = $pair + 1
+  set pair = "$&pairv"
+end
 set cmerr = "$&cmmax"
-let x1cm = (v(xdut.ax1p) + v(xdut.ax1n) + v(xdut.bx1p) + v(xdut.bx1n) + v(outp) + v(outn)) / 6
-let x2cm = (v(xdut.ax2p) + v(xdut.ax2n) + v(xdut.bx2p) + v(xdut.bx2n) + v(xdut.cx2p) + v(xdut.cx2n)) / 6
+let x1cm = x1sum / $#tune_x1_pos
+let x2cm = x2sum / $#tune_x2_pos
 set x1_cm = "$&x1cm"
 set x2_cm = "$&x2cm"
+let proxy = abs(i($tune_current_source)) * 1e3 / ($ct_base_steps + $ct_code)
+set ct_proxy = "$&proxy"
 destroy all
 ac lin 3 49.9e6 50.1e6
-let h = (v(outp) - v(outn)) / (v(xdut.gp) - v(xdut.gn))
+let h = (v($tune_out_pos) - v($tune_out_neg)) / (v($tune_in_pos) - v($tune_in_neg))
 let gdf = -ph(h[2] / h[0]) / (2 * pi * 0.2e6)
 set gd_f = "$&gdf"
 destroy all
-echo "tune: VTUNE_F $vf V, VTUNE_Q $vq V, worst common mode $cmerr V, group delay $gd_a s alone and $gd_f s whole"
-if $gd_a <= 0
-  set tune_failed = 1
+echo "tune: VTUNE_F $vf V, VTUNE_Q $vq V, code $ct_code, worst common mode $cmerr V, group delay $gd_a s alone and $gd_f s whole"
+if $tune_failed = 0
+  if $gd_a <= 0 or $gd_f <= 0 or $cmerr > 0.1
+    set tune_failed = 1
+  end
 end
-if $gd_f <= 0
-  set tune_failed = 1
-end
-if $cmerr > 0.1
-  set tune_failed = 1
-end
-destroy all
 if $tune_failed = 1
   echo "tune: search failed"
   quit 1
 end
 echo "vtune_f = $vf"
 echo "vtune_q = $vq"
+echo "dq_v = $dq"
 echo "ct_code = $ct_code"
+echo "ct_proxy = $ct_proxy"
 echo "x1_cm_v = $x1_cm"
 echo "x2_cm_v = $x2_cm"
 .endc

@@ -43,3 +43,46 @@ The CI run of commit ac7b3a1 then took 1481 s (918 s for the specification's ben
 faults check) and printed the same value for every row, corner and sample as the run of commit
 0c97800. The CI runs of commits ae584f9 and 710fb75, with the same benches, took 1128 s (659 s and
 426 s) and 837 s (480 s and 334 s).
+
+Trim code step
+--------------
+The search now starts with step 0, which picks the capacitor trim code. It tunes resonator A at
+tt's code over the wide window, reads the VTUNE_F pin's current at that setting and 0.1 V above it,
+predicts every code's VTUNE_F and proxy from the fit I = a (V - V0)^2, and tunes A again over the
+wide window only if the code changed. That last tuning is the first pass of step 1, which is not
+repeated, so a bench that keeps tt's code makes the same 33 trials as before plus two operating
+points, and one that changes the code makes 43.
+
+Single runs of filter_ac (``signoff sim ... --samples 0 --schematic``) and resonator_alone on the
+trimmed schematic, with other jobs on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - code
+     - time
+   * - filter_ac
+     - tt
+     - 3
+     - 59 s
+   * - filter_ac
+     - ss_hot
+     - 1
+     - 106 s
+   * - resonator_alone
+     - tt
+     - 3
+     - 10 s
+   * - resonator_alone
+     - ff_cold
+     - 7
+     - 425 s
+
+The time at ff_cold is the trim bank's and not the search's. There every operating point of the
+trimmed filter needs gmin stepping, and once bit 2 is set, source stepping. On a copy of the run's
+deck one operating point at 1.5 V took 15.5 s on code 3 and 44.5 s on code 7, and 0.4 s with the
+trim banks removed or with their switches narrowed to w = 4 um. Raising itl1 to 1000 made it slower
+(127 s on code 7). Narrowing the switches alone removes the stepping, so their width in a single
+finger (40 to 160 um) is the likely cause.

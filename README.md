@@ -70,16 +70,35 @@ their ranges at every corner and finds no common-mode latch.
 
 ## Tuning
 
-Every bench tunes the filter before it measures, with the first step of Dishal's method. With B and
-C shorted, VTUNE_F is searched over 1.10 to 2.10 V until resonator A peaks at 50 MHz. The shorts are
-then released and VTUNE_Q - VTUNE_F is searched over -0.20 to +0.20 V until the filter's gain at
-50 MHz, from the input units' gates to the output, is -6.02 dB. Both steps run twice, the second
-time from a bracket of 50 mV around the first answer. Each step checks that its target is
-bracketed, halves the bracket a few times and then closes in by regula falsi with the Illinois rule,
-33 trials in all. Every trial starts its operating point from a latched common mode and checks every
-node's common mode against VCM. A negative group delay counts as too little loss, and the final
-setting must show a positive group delay for A alone and for the filter. The search is
-benches/tune.inc, included by every filter bench.
+Every bench tunes the filter before it measures, with the first step of Dishal's method, after it
+has chosen the capacitor trim code.
+
+0. With B and C shorted and VTUNE_Q equal to VTUNE_F, VTUNE_F is searched over 1.10 to 2.10 V at
+   tt's code until resonator A peaks at 50 MHz. The VTUNE_F pin's current is then read at that
+   setting and 0.1 V above it and fitted as I = a (V - V0)^2, so the tuned gm grows as V - V0 and
+   the node capacitance of every code predicts its VTUNE_F. The proxy is the pin current per unit
+   of node capacitance. The code is the lowest one at which both the predicted VTUNE_F and the
+   predicted proxy reach their thresholds, set half a code step below tt's own point, and never one
+   whose predicted VTUNE_F is above 1.93 V (if no code reaches both, the highest code below that).
+   A is tuned again only if the code changed, and that answer is the first pass of step 1.
+1. With B and C shorted, VTUNE_F is searched until A peaks at 50 MHz, with VTUNE_Q following as
+   VTUNE_F + dq.
+2. The shorts are released and dq is searched over -0.20 to +0.20 V until the filter's gain at
+   50 MHz, from the input units' gates to the output, is -6.02 dB.
+
+Steps 1 and 2 run a second time from a bracket of 50 mV around the first answer. Each step checks
+that its target is bracketed, halves the bracket a few times and then closes in by regula falsi with
+the Illinois rule, 33 trials and two operating points in all, or 43 trials when the code changes.
+Every trial starts its operating point from a latched common mode and checks every node's common
+mode against VCM. A negative group delay counts as too little loss, and the final setting must show
+a positive group delay for A alone and for the filter. Every tuned bench prints ct_code, vtune_f,
+vtune_q, dq_v (VTUNE_Q - VTUNE_F) and ct_proxy, the proxy at the final setting.
+
+The search is benches/tune.inc. The filter benches include it through benches/filter_tune.inc,
+which names their nodes and sources, and resonator_alone names its own and targets unity gain in
+step 2. The constants of the code rule sit together at the top of benches/tune.inc. The proxy
+counts every load on the pin, so the resonator alone has a threshold of its own, and a bench with
+blocks beside the filter on VTUNE_F reads the filter's current through an ammeter (vfpin).
 
 ## Results
 
