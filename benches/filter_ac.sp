@@ -11,7 +11,9 @@ vinp inp 0 dc 0 ac 0.5
 vinn inn 0 dc 0 ac -0.5
 rsp inp inpd 50
 rsn inn innd 50
-xdut inpd innd outp outn vdd vtf vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
+* the filter's own VTUNE_F current, apart from the blocks beside it
+vfpin vtf fpin 0
+xdut inpd innd outp outn vdd fpin vtq 0 sb sc detp detn ct2 ct1 ct0 ladder_bpf
 cldp outp 0 100f
 cldn outn 0 100f
 
@@ -39,7 +41,10 @@ xtrimoff tpo tno 0 0 0 vdd 0 cap_trim
 * switched-on inner nodes start at VSS, or the operating point needs gmin stepping
 .nodeset v(xtrimtop.t0p)=0 v(xtrimtop.t0n)=0 v(xtrimtop.t1p)=0 v(xtrimtop.t1n)=0 v(xtrimtop.t2p)=0 v(xtrimtop.t2n)=0
 .include cells/ladder_bpf.spice
-.include benches/tune.inc
+.control
+set tune_current_source = vfpin
+.endc
+.include benches/filter_tune.inc
 .control
 * unit transconductance and its ratio to the integrator's
 op
