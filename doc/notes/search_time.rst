@@ -53,7 +53,7 @@ wide window only if the code changed. That last tuning is the first pass of step
 repeated, so a bench that keeps tt's code makes the same 33 trials as before plus two operating
 points, and one that changes the code makes 43.
 
-Single runs of filter_ac (``signoff sim ... --samples 0 --schematic``) and resonator_alone on the
+Single runs of the benches below (``signoff sim ... --schematic``, no mismatch samples) on the
 trimmed schematic, with other jobs on the machine:
 
 .. list-table::
@@ -71,6 +71,14 @@ trimmed schematic, with other jobs on the machine:
      - ss_hot
      - 1
      - 106 s
+   * - filter_ac
+     - ff_cold
+     - 7
+     - not finished in signoff's 30 minutes, after 30 trials
+   * - filter_tran
+     - tt
+     - 3
+     - 336 s
    * - resonator_alone
      - tt
      - 3
