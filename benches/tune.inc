@@ -9,9 +9,9 @@
 * alone has fewer loads on its pin, so it has its own proxy threshold.
 set ct_tt_code = 3
 set ct_base_steps = 5.3
-set ct_vf_threshold = 1.4892
-set ct_proxy_threshold = 1.0734
-set ct_proxy_threshold_alone = 0.3656
+set ct_vf_threshold = 1.5041
+set ct_proxy_threshold = 1.1206
+set ct_proxy_threshold_alone = 0.3817
 set ct_vf_ceiling = 1.93
 
 * names from the including deck
