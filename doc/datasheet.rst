@@ -23,12 +23,18 @@ Block diagram
                                                    switch SHORT_B
     bias: NBIAS (follower sinks), VCM (replica inverter on VTUNE_F)
 
-Each resonator is two Nauta integrators in a loop with a floating MIM pair on each of its nodes.
+Each resonator is two Nauta integrators in a loop with a floating MIM pair and a three-bit
+capacitor trim bank on each of its nodes.
 The outer node X1 carries the couplings, the terminations and the test switch, and on resonator A
 the detector. The output is taken directly from resonator C's X1. Every inverter in the filter is
 one finger of nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um, so every coupling and termination
 ratio is a finger count. The input transconductor equals the termination, which gives a passband
 gain of -6.02 dB and keeps the swing on every node at half the input.
+
+The trim code (CT2 to CT0) adds one unit of switched MIM capacitance per step to every node of the
+three resonators, about 12% of the node capacitance at tt. It lets the corners of high mobility
+tune at a higher VTUNE_F, where the fingers run at more overdrive and the two-tone products are
+lower, and lets the slow corners tune lower. At tt the code is 3.
 
 Ports
 -----
@@ -73,6 +79,10 @@ Ports
      - output
      - DC
      - Detector level and its reference. DETP minus DETN grows with resonator A's amplitude.
+   * - CT2, CT1, CT0
+     - input
+     - 0 or VDD, static
+     - Capacitor trim code, CT2 the most significant bit. Set by the tuning before VTUNE_F.
 
 VTUNE_Q needs no sequencing against VTUNE_F. The common modes stay clear of a latch anywhere in
 the square of both pins over their ranges (row ``pin_square_latch``).
@@ -129,8 +139,21 @@ Tuning
 ------
 
 The filter must be tuned before use, because every transconductor's gm and every node's loss move
-with process, supply and temperature. Tuning follows the first step of Dishal's method. It has a
-frequency step and a Q step, and both are run twice.
+with process, supply and temperature. Tuning follows the first step of Dishal's method. It chooses
+the trim code first, then runs a frequency step and a Q step, both twice.
+
+Trim code
+~~~~~~~~~
+
+1. The code is set to 3 and the frequency step below is run once, with VTUNE_Q equal to VTUNE_F.
+2. The current into VTUNE_F is read at the tuned setting and 0.1 V above it. With the current
+   taken as a (V - V0) squared, the VTUNE_F of every other code follows from its node capacitance,
+   and so does the proxy, the pin current per unit of node capacitance, which grows with the
+   fingers' overdrive.
+3. The code is the lowest one at which both the predicted VTUNE_F reaches 1.504 V and the
+   predicted proxy reaches its threshold, half a code step below tt's own point. A code whose
+   predicted VTUNE_F is above 1.93 V is never taken.
+4. If the code changed, the frequency step is run again at the new code.
 
 Frequency step in test mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -163,8 +186,9 @@ Tuning in the testbenches
 
 The testbenches run the same search in benches/tune.inc before every measurement. It brackets
 VTUNE_F over 1.10 to 2.10 V and the offset over -0.20 to +0.20 V, halves each bracket a few times and
-closes in by regula falsi, 33 trials for both steps run twice, and it checks every node's common mode
-against VCM on every trial, which a tester cannot see. In the VTUNE_F step the
+closes in by regula falsi, 33 trials and two operating points for the code and both steps run twice
+(43 trials when the code changes), and it checks every node's common mode against VCM on every
+trial, which a tester cannot see. The proxy is read from the filter's own VTUNE_F current. In the VTUNE_F step the
 testbenches take the peak from an AC analysis of resonator A's outer node and not from the
 detector. The test_mode bench then reads the detector at that tuning, so the row ``test_peak``
 shows how far the detected peak lies from 50 MHz when the small-signal peak is there. A search that closes the

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work, a second set of cases was raised against the specification
 and the plan later, the first circuit was reviewed as netlists and runs (cases R13 to R16), and a
 half-width trim finger of the fixed cross pair was read against the specification and the plan
-before it was drawn (cases T1 to T5). Cases F1 and F2 are planted faults in the detector and in the
+before it was drawn (cases T1 to T5). The capacitor trim was planned from a run of the specification
+as built (cases R17 to R22), and the changes made while building it were read by one fresh reviewer
+against the specification and the plan (cases D1 to D4). Cases F1 and F2 are planted faults in the detector and in the
 Hughes compensation. Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. Figures come from the ``signoff sim`` or ``signoff run`` runs
 named in the last column, on the schematic until the resonator was drawn and on the extracted
@@ -201,6 +203,84 @@ resonator after that.
      - None needed, because the latch needs about 1.0 gm_r and the whole square of both pins is
        shown latch-free.
      - pin_grid at every corner (rows pin_square_latch and pin_square_wells).
+   * - R17
+     - IM3 follows the fingers' overdrive at the tuned point, and with one fixed node capacitor the
+       corners of most mobility settle near weak inversion (first design -22.4 dBc at ff_cold).
+     - Serious
+     - A three-bit capacitor trim on every node pair (cells/cap_trim.spice), the code chosen by the
+       search from an overdrive proxy, and a finger of nfet 0.70 um and pfet 1.75 um. On the
+       extracted resonator IM3 is -33.4 dBc at tt (code 3), -34.2 at ss_hot (code 1), -33.8 at
+       ff_cold (code 7) and -34.6 at sf_cold (code 4), and -30.1 dBc at fs_hot (code 4), which
+       stays in the pending list (note "Two-tone intermodulation").
+     - row im3 (filter_im3 at the five corners), ct_code printed by every tuned bench.
+   * - R18
+     - A trim that only adds capacitance cannot hold tt and ss_hot inside the pins.
+     - Serious
+     - The trim is two-sided about tt: the fixed MIM halves are 30.0 um, tt tunes on code 3 and
+       ss_hot on code 1. Both pins keep 50 mV from their ends at the five corners (VTUNE_F 1.548 to
+       1.733 V, VTUNE_Q 1.500 to 1.768 V in the filter_im3 runs).
+     - rows tune_f_margin and tune_q_margin at the five corners.
+   * - R19
+     - Raising tt's VTUNE_F breaks the power limit (about 0.07 mW per mV).
+     - Serious
+     - tt stays on code 3 near VTUNE_F 1.55 V. At 1.581 V (fixed halves of 31.2 um) filter_tran
+       gave 23.8 mW, so the halves were cut to 30.0 um for 1.548 V.
+     - row power at tt; power at every corner as a record.
+   * - R20
+     - A threshold on VTUNE_F alone puts corners and samples on code boundaries.
+     - Serious
+     - The code is the lowest at which both the predicted VTUNE_F (1.504 V) and the proxy reach
+       thresholds half a step below tt's point, and never one above 1.93 V. tt sits at 1.548 V,
+       44 mV above its threshold.
+     - ct_code and vtune_f at the five corners and under the 20 samples (rows tune_f_mismatch,
+       bw_mismatch).
+   * - R21
+     - The trim's on-state loss pushes VTUNE_Q down, and the self fingers on VTUNE_Q then run below
+       the fixed cross pair on VTUNE_F.
+     - Serious
+     - The switches keep the loss at the top code at 2.8% of the termination at tt (row trim_loss,
+       limit 5%). VTUNE_Q minus VTUNE_F stays within 50 mV at four corners (+0.017 to +0.035 V) but
+       is -0.104 V at fs_hot, at every code, because the node's output conductance is largest
+       there. One cross finger more moves every corner by about 80 mV, so no count holds all five
+       within 50 mV. With 16 cross fingers fs_hot came to -0.03 V and its IM3 did not improve
+       (-29.8 against -30.1 dBc at code 4), so the count stays 15 and row tune_dq stays pending.
+     - row tune_dq (filter_ac dq_v) and row trim_loss, at the five corners.
+   * - R22
+     - Mismatch leaves less bandwidth margin than CI's 20 samples show.
+     - Minor
+     - The finger's width was changed, and the bandwidth under mismatch is held by the 20 samples
+       of CI (row bw_mismatch). The model's population of 1000 tuned ladders was not rerun for the
+       trim.
+     - row bw_mismatch; ``make model-montecarlo``.
+   * - D1
+     - The node's common-mode conductance is 27 fingers (1.35 gm_r) with 12 self and 15 cross
+       fingers, below the plan's 1.55 gm_r.
+     - Minor
+     - None needed. The reviewer's common-mode loop gain stays below 0.76 over the whole square of
+       both pins at every corner and at ss, -20 C, 1.62 V (about 0.45 at VTUNE_Q = VTUNE_F).
+     - pin_grid at every corner (row pin_square_latch).
+   * - D2
+     - The off bits' DC paths (two nfet_01v8 of 0.42 x 8 um in series, gates on VDD) measure 102 to
+       200 kohm over the corners, not 250 kohm, so code 0 loses 4.5 to 11% of the termination.
+     - Minor
+     - None. The loss is absorbed by VTUNE_Q and printed by filter_ac (trim_loss_off_pct, 4.3% at
+       tt), and VTUNE_Q minus VTUNE_F stays within 50 mV at every corner but fs_hot. A poly path of
+       1 Mohm would take about 3000 squares of res_high_po per inner node.
+     - filter_ac's trim_loss_off_pct at the five corners.
+   * - D3
+     - VTUNE_Q minus VTUNE_F cannot stay within 50 mV at every corner (see R21).
+     - Minor
+     - As R21. The reviewer's model shows the node's cubic term at fs_hot almost unchanged between
+       0 and -0.10 V, which the run with 16 cross fingers confirmed.
+     - row tune_dq, row im3 at fs_hot.
+   * - D4
+     - A .nodeset on a net that the netlist lacks is ignored with a warning, so a run of the
+       schematic resonator (``--schematic``) loses the start of the trim's inner nodes.
+     - Minor
+     - The nodesets carry the flat names of the extracted resonator, which every sign-off run
+       simulates. Runs with ``--schematic`` then fall back to gmin stepping at ff_cold, which
+       converges but is slow (note "Trim switches in simulation").
+     - every filter bench on the extracted resonator.
    * - F1
      - The detector's sink left unbiased (xsink_p's gate on VSS in place of NBIAS) leaves test mode
        with almost no level.

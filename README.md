@@ -26,17 +26,27 @@ INP/INN --->| 2 units |--->  |  res A  |<---->|  res B  |<---->|  res C  |---> O
 bias: NBIAS (follower sinks), VCM (replica inverter on VTUNE_F)
 ```
 
-Each resonator is two `nauta_ota` integrators in a loop with a floating MIM pair on each node.
-Every inverter is the one-finger `finger` cell (nfet_01v8_lvt 0.84 um, pfet_01v8_lvt 1.40 um,
-L = 0.35 um), so every coupling and termination ratio is a finger count. An integrator is
-20 fingers a side, a unit one finger a side.
+Each resonator is two `nauta_ota` integrators in a loop with a floating MIM pair and a `cap_trim`
+bank on each node. Every inverter is the one-finger `finger` cell (nfet_01v8_lvt 0.70 um,
+pfet_01v8_lvt 1.75 um, L = 0.35 um), so every coupling and termination ratio is a finger count. An
+integrator is 20 main fingers a side, with 12 self fingers on VTUNE_Q and 15 cross fingers on
+VTUNE_F, and a unit is one finger a side.
+
+The trim bank switches three binary bits of MIM capacitance onto its node pair (one 29.5 um unit a
+side for bit 0, two for bit 1, four for bit 2), each through an NMOS series switch and two NMOS
+switches to VSS. One step of the code CT2..CT0 adds about 12% of tt's node capacitance to every
+node of the three resonators. The tuning search picks the code, so that the corners of high
+mobility tune at a higher VTUNE_F, where the fingers run at more overdrive and the two-tone
+products are lower, and the slow corners at a lower one. The note "Trim switches in simulation"
+covers the switches' drawing and the operating point.
 
 ## Layout
 
 The resonator is drawn by layout/resonator.py (klayout.db): the two integrators as mirror images side
-by side, and each node's MIM pair (two 40.75 x 40.75 um cap_mim_m3_1 halves in antiparallel) above
-and below its integrator. The cell is 140.25 x 103.59 um. The integrator cell comes from
-layout/nauta_ota.py. Every filter bench simulates the resonator as Magic extracts it from this
+by side, each node's fixed MIM pair (two 30.0 x 30.0 um cap_mim_m3_1 halves in antiparallel) above
+and below its integrator, and the X1 and X2 trim banks (layout/cap_trim.py) to the left and the
+right on the integrators' signal axis, with P and N units mirrored about it. The cell is
+614.85 x 88.13 um. The integrator cell comes from layout/nauta_ota.py. Every filter bench simulates the resonator as Magic extracts it from this
 layout, with capacitance only. The note "Resonator layout" gives the floorplan, the matching, the
 extracted node capacitance and the tuning.
 
@@ -64,6 +74,7 @@ signoff/resonator.toml judges the drawn resonator on its own. In the CI run it g
 | VSS | ground | 0 V | |
 | SHORT_B, SHORT_C | input | VDD levels | test mode: short resonator B, resonator C |
 | DETP, DETN | output | DC | detector level and its reference |
+| CT2, CT1, CT0 | input | VDD levels, static | capacitor trim code, found by the tuning |
 
 VTUNE_Q has no rule against VTUNE_F: the pin_grid bench steps both pins over the whole square of
 their ranges at every corner and finds no common-mode latch.
