@@ -84,7 +84,7 @@ im3-breakdown: $(GDS)
 CROSSINGS := ss_cold,ff_hot,ss_hot_lowpass,ff_cold_highpass
 
 crossings: $(GDS)
-	$(SIGNOFF) sim crossings/crossings.toml filter_ac resonator ota switch pin_grid test_mode \
+	$(SIGNOFF) sim crossings/crossings.toml filter_ac filter_im3 filter_noise resonator ota switch pin_grid test_mode \
 	  --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 
 # records with the model, outside CI: its parameters at the five corners come from the model

@@ -238,68 +238,97 @@ could centre the first design, but not the attempts.
 
 Fix
 ---
-None within the limits of this work. The first design stays in the cells. Attempt 1 gains 4.0 to
-4.9 dB at tt, ff_cold and sf_cold and 1.9 dB at fs_hot, meets the limit at tt, sf_cold and ss_hot
-and takes 22.4 mW at tt, but its tuning spreads over 0.598 V on the schematic. Both pins must keep 50 mV from each end of 1.30 to 1.98 V at
-the five corners, which leaves 0.58 V, so attempt 1 cannot be centred and was not kept. Attempt 2
-widens the spread to 0.606 V. The first design spreads the two pins over 0.575 V (1.345 to
-1.920 V) in the CI run with the extracted resonator, and the MIM value places it within 5 mV of
-the margins (note "Tuning margin").
+None of the two finger attempts kept both pins within their margins with one fixed node
+capacitor. The first design stayed in the cells until the capacitor trim, described below, took up
+the spread of gm per finger over the corners.
 
-Other rows of attempt 1 were run with ``signoff sim`` on the schematic at the corners below, before
-it was set aside. Rows and corners not listed were not run for it.
+Capacitor trim
+--------------
+The two-tone products follow the fingers' overdrive at the tuned point, so the trim lets each corner
+tune at a VTUNE_F that gives its fingers about tt's overdrive. Every node pair of the three
+resonators carries a three-bit bank (one unit of about 12% of tt's node capacitance per code step),
+the search picks the code from the VTUNE_F pin's current per unit of node capacitance and from
+VTUNE_F (README, "Tuning"), and the finger is the one of attempt 1 (nfet 0.70 um, pfet 1.75 um),
+with 12 self fingers, no cross fingers on VTUNE_Q and 15 cross fingers on VTUNE_F a side. The fixed
+MIM halves are 30.0 um, which puts tt on code 3 at VTUNE_F 1.548 V.
+
+``signoff sim signoff/ladder_bpf.toml filter_im3`` at the five corners, extracted resonator with its
+banks, each run with its own search:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Corner
-     - Figures
-   * - filter_ac
-     - all five
-     - every row met, tune_f 1.330 to 1.924 V, tune_q 1.359 to 1.928 V
-   * - filter_im3
-     - all five
-     - sink_headroom at least 0.74 V (ff_cold)
-   * - filter_tran
-     - tt
-     - power 22.4 mW, function_tt -6.22 dB, function 34.3 dB, startup 0.13 dB
-   * - filter_noise
-     - fs_hot
-     - 244.6 uV
-   * - ota
-     - tt
-     - integrator_phase 0.22 mrad, cubic_per_v2 -0.147 /V2 (-0.229 /V2 before)
-   * - unit
-     - tt
-     - unit_ratio 20.0
-   * - pin_grid
-     - sf_cold
-     - pin_square_latch 0.161 V, pin_square_wells 0.385 V
-   * - resonator
-     - sf_cold
-     - resonator_f0 49.997 MHz
-   * - filter_step
-     - ff_cold
-     - stability -48.6 dB
-   * - test_mode
-     - ff_cold
-     - test_peak 49.79 MHz, test_peak_level 8.05 mV, test_edge 7.07 dB
+   * - Corner
+     - Code
+     - VTUNE_F, VTUNE_Q
+     - filter_im3.im3_dbc
+   * - tt
+     - 3
+     - 1.548, 1.569 V
+     - -33.4 dBc
+   * - ss_hot
+     - 1
+     - 1.594, 1.612 V
+     - -34.2 dBc
+   * - ff_cold
+     - 7
+     - 1.585, 1.603 V
+     - -33.8 dBc
+   * - sf_cold
+     - 4
+     - 1.733, 1.768 V
+     - -34.6 dBc
+   * - fs_hot
+     - 4
+     - 1.604, 1.500 V
+     - -30.1 dBc
+
+Power at tt is in the README's results. An earlier cut with fixed halves of 31.2 um tuned tt to
+1.581 V on code 3 and gave -34.1 dBc there, but 23.8 mW.
+
+The fast PMOS at 85 C
+---------------------
+fs_hot is the one corner that misses. Scratch runs of filter_im3 at fs_hot with the code forced,
+on the extracted resonator of the 31.2 um cut (codes 5 and 6) and of the kept cells (code 4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - VTUNE_F, VTUNE_Q
+     - filter_im3.im3_dbc
+   * - 4
+     - 1.604, 1.500 V
+     - -30.1 dBc
+   * - 5
+     - 1.758, 1.653 V
+     - -31.7 dBc
+   * - 6
+     - 1.876, 1.768 V
+     - -32.7 dBc
+
+Only VTUNE_F moves it, by about 1 dB per 0.1 V. Scratch runs of the schematic at fs_hot on code 4
+(-29.2 dBc at 1.535 V as built) took the candidates out one at a time, and none moved the products
+by more than the change of VTUNE_F explains: without the Hughes capacitors -29.3 dBc, without the
+detector and its dummies -29.2 dBc, with no junctions on the trim switches -29.1 dBc, with a finger
+of nfet 0.80 um and pfet 1.60 um -28.4 dBc at 1.485 V. On the extracted resonator, 16 cross fingers
+on VTUNE_F brought VTUNE_Q minus VTUNE_F from -0.104 to -0.03 V and gave -29.8 dBc against
+-30.1 dBc.
+
+The products therefore come from the fingers themselves. Every inverter sits at its trip point, so
+its PMOS has a source-drain voltage equal to its source-gate voltage and keeps out of triode by its
+threshold plus the part of the overdrive that velocity saturation spares. At fs_hot the PMOS
+threshold is the lowest of all corners (fs and 85 C), and the node common mode sits at 0.95 V, so
+at VTUNE_F 1.60 V the PMOS has about 0.25 V of saturation margin for a 55 mV swing. A narrower PMOS
+lowers the trip point but needs the same gm, and leaves the margin where it was. A higher VTUNE_F
+widens the margin, so the corner meets -32 dBc from about code 6 (1.88 V), where the code rule does
+not take it, because fs_hot's proxy is the highest of the five corners (1.60 mA per step against
+tt's 1.18) and its VTUNE_F passes its threshold on code 4.
 
 Status
 ------
-The row is still missed and stays in the pending list with the first design's figures: -22.0 dBc
-at ff_cold, -27.4 dBc at fs_hot, -28.2 dBc at sf_cold and -29.8 dBc at tt on the schematic, met
-only at ss_hot. The figures of the extracted resonator are in the README. In the breakdown the
-ff_cold products are mostly the common-mode path (8.6 dB on the next integrator) and the fs_hot
-products mostly the node's own conductance at a negative VTUNE_Q - VTUNE_F. A finger ratio that
-lowers a2/a1 at ff_cold also widens the tuning spread, so sizes alone cannot serve both rows.
-
-Both sources need a change of the architecture rather than of sizes. A common-mode loop on every
-node pair, sensing the pair's average through a linear divider and correcting it against VCM, would
-hold the node common mode at 1 and 100 MHz and remove the common-mode path. Adding self and cross
-fingers in equal numbers raises the common-mode conductance without changing the differential one,
-but one more pair on each side of every integrator costs about 4% of the power, and 1.6 mW is left.
-The self and cross cubic terms cancel only near VTUNE_Q = VTUNE_F, so a Q control that leaves the
-supply of the self fingers at VTUNE_F (a separate tunable loss on each node) would remove the
-node-side term at fs_hot. None of these was built or run, and each would need its own design review.
+The row im3 is met at tt, ss_hot, ff_cold and sf_cold and missed at fs_hot, -30.1 dBc against
+-32 dBc, and stays in the pending list with that figure. Meeting it at fs_hot needs a code rule
+that sends the fast PMOS at 85 C about two codes higher than tt's thresholds do (for example on the
+node common mode against VTUNE_F), which changes the plan's code rule and needs its own review, and
+costs power at fs_hot only, where the specification sets none.
