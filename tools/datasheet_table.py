@@ -23,6 +23,7 @@ SOURCES = {
 # figures of a filter bench that come from the schematic blocks beside the filter
 FIGURE_SOURCES = {
     "filter_ac.gm_ratio": "schematic blocks, extracted resonator",
+    "filter_ac.trim_loss_top_pct": "schematic blocks, extracted resonator",
 }
 
 

@@ -84,3 +84,13 @@ tune_f_margin, listed in signoff/pending), and every pin stays at least 18 mV in
 everywhere would need a narrower spread of VTUNE_F over the corners, which the devices and the
 capacitor corners set, and at least twice the Q fingers for VTUNE_Q at the hot fast crossing, which
 the 24 mW limit does not allow.
+
+Capacitor trim
+--------------
+The trim (README, "Tuning") replaces the fixed spread of VTUNE_F by a choice of eight node
+capacitances, so the margins no longer rest on one MIM value. In the runs of ``signoff sim
+signoff/ladder_bpf.toml filter_ac`` at the five corners on the extracted resonator with its banks,
+VTUNE_F spans 1.548 V (tt, code 3) to 1.733 V (sf_cold, code 4) and VTUNE_Q 1.500 V (fs_hot) to
+1.768 V (sf_cold), so both pins keep their 50 mV at every corner, and rows tune_f_margin and
+tune_q_margin are met. VTUNE_Q minus VTUNE_F is -0.104 V at fs_hot and +0.017 to +0.035 V elsewhere
+(review case R21).
