@@ -14,9 +14,9 @@ UNIT_GAP = 2.0
 BIT_UNITS = [1, 2, 4]
 
 # series and ground switches of each bit, total width in um, and the finger they are cut into
-SWITCH_WIDTH = [40.0, 80.0, 160.0]
+SWITCH_WIDTH = [50.0, 100.0, 200.0]
 SWITCH_L = 0.15
-SWITCH_FINGER = 20.0
+SWITCH_FINGER = 25.0
 # pitch of the straps of one net along a band
 STRAP_PITCH = 2.0
 # the T buses and their met3 routes clear the lines on the axis

@@ -4,7 +4,7 @@ Resonator layout
 layout/resonator.py draws the resonator with klayout.db and writes build/gds/resonator.gds
 (``make gds``). It places two nauta_ota cells from layout/nauta_ota.py, four cap_mim_m3_1 halves
 of 31.2 x 31.2 um and two cap_trim banks from layout/cap_trim.py, and wires every net with
-explicit shapes. The cell is 614.85 x 88.13 um (54,214 um2 by the sign-off area figure).
+explicit shapes. The cell is 614.85 x 86.98 um (53,477 um2 by the sign-off area figure).
 
 .. image:: ../resonator_layout.png
 
@@ -32,8 +32,8 @@ bottom plate, and the top plates of a side are joined on met4. Each bit has its 
 the axis, centred under its bottom plates.
 
 A switch block contains the series switch on the axis and a ground switch in a band either side
-of it. The gates run along the axis, so every switch is a stack of horizontal fingers of about
-20 um, and all of them join one poly spine at the left end of the block, which is contacted to the
+of it. The gates run along the axis, so every switch is a stack of horizontal fingers of 17 to
+25 um, and all of them join one poly spine at the left end of the block, which is contacted to the
 bit's code line. Source and drain rows alternate on met1. Every T row is strapped on met2 to a T bus
 between the series switch and the ground switch of its side, and the bus rises to met3 under the
 route to the bit's bottom plates. The ground switches have VSS rows at both edges, and these rows run
@@ -49,14 +49,14 @@ CT2, VSS and VDD.
      - Series switch
      - Each ground switch
    * - 0
-     - 3 fingers of 13.33 um
-     - 2 fingers of 20 um
+     - 3 fingers of 16.67 um
+     - 2 fingers of 25 um
    * - 1
-     - 5 fingers of 16 um
-     - 4 fingers of 20 um
+     - 5 fingers of 20 um
+     - 4 fingers of 25 um
    * - 2
-     - 9 fingers of 17.78 um
-     - 8 fingers of 20 um
+     - 9 fingers of 22.22 um
+     - 8 fingers of 25 um
 
 Every finger is extracted as a device of its own, so the two banks add 114 transistors to the
 extracted resonator, which holds 518 in all.
@@ -138,10 +138,10 @@ beside the MIM devices. Most of this is the met4 top plate over the met3 bottom 
 counts at 84 aF/um2 as it does on the fixed halves. These couplings are the same on the P and N
 sides. The differences between P and N in the table come mostly from the integrators, as on the
 earlier layout, and from the CT2 line, which runs 1.6 um beside the X1P track across the integrators
-and adds about 7.5 fF to X1P alone. The sign-off figure resonator.wiring_fF is 4524 fF.
+and adds about 7.5 fF to X1P alone. The sign-off figure resonator.wiring_fF is 4607 fF.
 
 The inner nodes of both banks extract alike. Their capacitance to all supply pins together agrees
-between the P and N sides within 0.03 fF. To VSS alone the sides differ by up to 0.51 fF, because the
+between the P and N sides within 0.03 fF. To VSS alone the sides differ by up to 0.57 fF, because the
 T_P straps of the series switch pass under the VSS and VDD lines and the T_N straps under the code
 lines.
 
@@ -155,27 +155,27 @@ lines.
      - T_N to VSS
      - T_P to T_N
    * - 2
-     - 100.05 fF
-     - 100.03 fF
-     - 91.16 fF
-     - 91.09 fF
-     - 33.0 fF
+     - 109.74 fF
+     - 109.71 fF
+     - 98.95 fF
+     - 98.87 fF
+     - 41.0 fF
    * - 1
-     - 53.07 fF
-     - 53.05 fF
-     - 47.60 fF
-     - 47.33 fF
-     - 16.3 fF
+     - 58.56 fF
+     - 58.55 fF
+     - 51.96 fF
+     - 51.63 fF
+     - 20.3 fF
    * - 0
-     - 30.58 fF
-     - 30.57 fF
-     - 27.07 fF
-     - 26.56 fF
-     - 8.2 fF
+     - 33.77 fF
+     - 33.76 fF
+     - 29.64 fF
+     - 29.07 fF
+     - 10.0 fF
 
-With fingers of about 4 um the inner nodes had 88.6, 44.8 and 24.3 fF to VSS and 27.8, 13.5 and
-6.9 fF across the pair, so the wider fingers add about 3 fF to VSS and 5 fF across the pair on
-bit 2.
+With switches of 40, 80 and 160 um in fingers of 13 to 20 um, the inner nodes had 91.1, 47.5 and
+26.8 fF to VSS and 33.0, 16.2 and 8.2 fF across the pair. The wider switches add about 8 fF to VSS
+and 8 fF across the pair on bit 2.
 
 Tuning with the extracted resonator
 -----------------------------------

@@ -46,7 +46,7 @@ The resonator is drawn by layout/resonator.py (klayout.db): the two integrators 
 by side, each node's fixed MIM pair (two 30.0 x 30.0 um cap_mim_m3_1 halves in antiparallel) above
 and below its integrator, and the X1 and X2 trim banks (layout/cap_trim.py) to the left and the
 right on the integrators' signal axis, with P and N units mirrored about it. The cell is
-614.85 x 88.13 um. The integrator cell comes from layout/nauta_ota.py. Every filter bench simulates the resonator as Magic extracts it from this
+614.85 x 86.98 um. The integrator cell comes from layout/nauta_ota.py. Every filter bench simulates the resonator as Magic extracts it from this
 layout, with capacitance only. The note "Resonator layout" gives the floorplan, the matching, the
 extracted node capacitance and the tuning.
 
