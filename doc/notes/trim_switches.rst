@@ -28,7 +28,7 @@ operating points).
 
 Fix
 ---
-The switches are drawn as fingers of 13 to 20 um (3, 5 and 9 fingers for the series switches of
+The switches are drawn as fingers of 17 to 25 um (3, 5 and 9 fingers for the series switches of
 bits 0, 1 and 2, and 2, 4 and 8 for each switch to VSS), which leaves 518 transistors in the
 extracted resonator. benches/tune.inc starts the 36 inner nodes of the three resonators' banks at
 VSS with .nodeset, under the flat names of the extracted netlist (xdut.xa.xt1_t0p), and filter_ac
