@@ -36,21 +36,19 @@ row of the filter applies there too. CI's loop over signoff/ does not see that f
      - -20 C
      - high
 
-The benches are filter_ac (ladder_bpf and bias, with the unit and integrator figures of finger and
-gm_unit beside the filter), resonator, ota (nauta_ota), switch (dishal_switch), pin_grid (the
-common-mode latch over both pins) and test_mode (rectifier). Each tunes the filter with its own
-search.
+The benches are filter_ac (ladder_bpf and bias, with the unit, integrator and trim figures beside
+the filter), filter_im3, filter_noise, resonator, ota (nauta_ota), switch (dishal_switch), pin_grid
+(the common-mode latch over both pins) and test_mode (rectifier). Each tunes the filter with its own
+search and chooses its own trim code.
 
 Results
 -------
-``make crossings`` on a clone of commit ae584f9 (the design with 40.75 um MIM halves, the tuning
-search by regula falsi and every run on KLU), with the extracted resonator in every filter bench
-(the other blocks as schematics) and no mismatch samples. It took 258 s at three benches at a time.
-Every row of the specification was met at every crossing. The project row tune_q_margin was missed
-at ff_hot, where VTUNE_Q is 19 mV above the bottom of its pin (note "Tuning margin"), so the make
-target ends with an error. The run before the faster search (the same design, bisection and Sparse
-1.3) gave the pins within 1 mV of these and figures that differ from these by at most two in their
-last printed digit (resonator_q 9.88 in place of 9.90 at ss_cold, for one).
+The benches of ``make crossings`` (the same ``signoff sim`` command, at five runs at a time) in the
+working tree of commit 1dd71db, the design with the capacitor trim, with the extracted resonator in
+every filter bench (the other blocks as schematics) and no mismatch samples. It took about 20
+minutes. Every row of the specification was met at every crossing except im3 at ff_hot, and the
+project row tune_dq was missed at ff_hot as well. Both pins keep 50 mV from their ends at every
+crossing.
 
 .. list-table::
    :header-rows: 1
@@ -60,72 +58,86 @@ last printed digit (resonator_q 9.88 in place of 9.90 at ss_cold, for one).
      - ff_hot
      - ss_hot_lowpass
      - ff_cold_highpass
+   * - trim code (filter_ac, filter_im3)
+     - 3
+     - 5
+     - 2
+     - 4
    * - VTUNE_F (filter_ac)
-     - 1.765 V
-     - 1.368 V
-     - 1.664 V
-     - 1.472 V
+     - 1.754 V
+     - 1.557 V
+     - 1.555 V
+     - 1.537 V
    * - VTUNE_Q (filter_ac)
-     - 1.826 V
-     - 1.319 V (tune_q_margin missed)
-     - 1.696 V
-     - 1.509 V
+     - 1.795 V
+     - 1.484 V
+     - 1.574 V
+     - 1.553 V
+   * - VTUNE_Q - VTUNE_F
+     - +0.041 V
+     - -0.073 V (tune_dq missed)
+     - +0.019 V
+     - +0.016 V
+   * - IM3 (filter_im3)
+     - -35.1 dBc
+     - -31.2 dBc (missed)
+     - -33.6 dBc
+     - -32.7 dBc
+   * - noise (filter_noise)
+     - 183 uV
+     - 219 uV
+     - 263 uV
+     - 173 uV
    * - fc
-     - 49.99 MHz
+     - 49.98 MHz
+     - 49.97 MHz
      - 49.97 MHz
      - 49.98 MHz
-     - 49.99 MHz
    * - bw
-     - 4.945 MHz
-     - 4.932 MHz
-     - 4.939 MHz
-     - 4.946 MHz
+     - 4.934 MHz
+     - 4.923 MHz
+     - 4.925 MHz
+     - 4.941 MHz
    * - ripple
      - 0.00 dB
      - 0.00 dB
      - 0.00 dB
      - 0.00 dB
-   * - atten_40, atten_60
+   * - attenuation at 40 and 60 MHz
      - 39.5, 34.1 dB
-     - 39.4, 34.1 dB
+     - 39.5, 34.1 dB
      - 39.5, 34.2 dB
      - 39.5, 34.1 dB
-   * - group delay
-     - 128.5 ns
-     - 128.4 ns
-     - 128.6 ns
-     - 128.4 ns
-   * - resonator_f0, resonator_q
-     - 50.00 MHz, 9.90
+   * - resonator f0, Q
+     - 50.00 MHz, 9.87
+     - 50.00 MHz, 10.01
      - 50.00 MHz, 10.03
-     - 50.00 MHz, 10.02
-     - 50.00 MHz, 10.12
-   * - test_peak, peak level, edge
-     - 49.83 MHz, 8.5 mV, 7.2 dB
-     - 49.80 MHz, 5.1 mV, 6.8 dB
-     - 49.87 MHz, 5.2 mV, 7.4 dB
-     - 49.78 MHz, 8.9 mV, 7.0 dB
-   * - integrator phase, cubic term (ota)
-     - 0.42 mrad, -0.25 /V2
-     - 0.51 mrad, -0.25 /V2
-     - 0.11 mrad, -0.17 /V2
-     - 0.12 mrad, -0.29 /V2
-   * - unit gm, go (filter_ac)
-     - 255 uS, 10.3 uS
-     - 208 uS, 13.6 uS
-     - 206 uS, 10.0 uS
-     - 255 uS, 11.7 uS
-   * - pin square: worst common mode, well margin
-     - 0.158 V, 0.378 V
-     - 0.129 V, 0.341 V
-     - 0.140 V, 0.350 V
-     - 0.133 V, 0.366 V
+     - 50.00 MHz, 10.08
+   * - test_mode peak
+     - 49.87 MHz
+     - 49.89 MHz
+     - 49.92 MHz
+     - 49.87 MHz
+   * - trim loss at the top code
+     - 2.7%
+     - 1.9%
+     - 3.1%
+     - 1.4%
+   * - integrator phase
+     - 0.57 mrad
+     - 0.32 mrad
+     - 0.33 mrad
+     - 0.14 mrad
+   * - pin_grid worst common mode
+     - 0.166 V
+     - 0.129 V
+     - 0.145 V
+     - 0.136 V
    * - switch on-resistance
      - 184 ohm
      - 74 ohm
      - 123 ohm
      - 16 ohm
 
-The unit ratio was 20.0 at every crossing. No block stopped working at a crossing. The switch is
-closest to its 200 ohm budget at ss_cold, which is why it was sized there (note "Test switch
-devices"). filter_im3, filter_noise, filter_tran and filter_step were not run at the crossings.
+ff_hot is the fast PMOS at 85 C again, as at fs_hot (note "Two-tone intermodulation"): its proxy
+takes it to code 5, where VTUNE_F is 1.557 V, and the products stay 0.8 dB above the limit.

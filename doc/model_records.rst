@@ -1,114 +1,93 @@
 Model records
 =============
 
-These records compare the ladder model (model version 0.1.0, doc "Ladder model") with the
-transistor filter, in which the resonator is extracted from its layout and the other blocks are
-schematics. Every model figure is the model's, on block parameters that the model bench took at the
-pins and node common modes that the transistor filter's own tuning search found at the same corner.
+These records compare the ladder model (model version 0.2.0, doc "Ladder model") with the
+transistor filter of the design with the capacitor trim. Every transistor figure comes from the
+extracted resonator with its trim banks and the other blocks as schematics, and every model figure
+from block parameters taken at the pins, node common modes and trim code that the transistor
+filter's own search found at the same corner.
 
 Agreement at the five corners
 -----------------------------
 
-From the model bench of the CI run of commit 0c97800 (``.ci/run`` from a fresh clone). The
-transistor figures are from the same run: the centre frequency from the filter_ac deck inside the
-model bench, the bandwidth from filter_ac, the noise from filter_noise and IM3 from filter_im3.
+From the model bench of the CI run of commit 1dd71db (``.ci/run`` from a fresh clone).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - fc, transistors
-     - fc, model
+     - Code
+     - fc, transistors and model
      - fc_err_pct
-     - bw, transistors
-     - bw, model
-     - noise, transistors
-     - noise, model
-     - IM3, transistors
-     - IM3, model
+     - bw, transistors and model
+     - noise, transistors and model
+     - IM3, transistors and model
    * - tt
-     - 49.988 MHz
-     - 49.992 MHz
-     - 0.007
-     - 4.943 MHz
-     - 4.944 MHz
-     - 223.4 uV
-     - 223.4 uV
-     - -30.2 dBc
-     - -32.1 dBc
+     - 3
+     - 49.98, 50.00 MHz
+     - 0.034
+     - 4.933, 4.942 MHz
+     - 211.6, 211.6 uV
+     - -33.5, -34.1 dBc
    * - ss_hot
-     - 49.988 MHz
-     - 50.012 MHz
-     - 0.047
-     - 4.941 MHz
-     - 4.946 MHz
-     - 229.5 uV
-     - 229.5 uV
-     - -37.0 dBc
-     - -37.5 dBc
+     - 1
+     - 49.98, 50.06 MHz
+     - 0.146
+     - 4.922, 4.937 MHz
+     - 254.1, 254.1 uV
+     - -34.5, -34.6 dBc
    * - ff_cold
-     - 49.984 MHz
-     - 49.964 MHz
-     - 0.040
-     - 4.944 MHz
-     - 4.939 MHz
-     - 217.9 uV
-     - 217.9 uV
-     - -22.4 dBc
-     - -28.0 dBc
+     - 7
+     - 49.98, 49.97 MHz
+     - 0.008
+     - 4.947, 4.951 MHz
+     - 167.4, 167.4 uV
+     - -33.8, -34.4 dBc
    * - sf_cold
-     - 49.993 MHz
-     - 50.014 MHz
-     - 0.042
-     - 4.946 MHz
-     - 4.950 MHz
-     - 193.9 uV
-     - 193.8 uV
-     - -28.5 dBc
-     - -31.2 dBc
+     - 4
+     - 49.98, 50.02 MHz
+     - 0.069
+     - 4.939, 4.953 MHz
+     - 173.1, 173.0 uV
+     - -34.6, -34.6 dBc
    * - fs_hot
-     - 49.970 MHz
-     - 49.955 MHz
-     - 0.030
-     - 4.927 MHz
-     - 4.925 MHz
-     - 258.0 uV
-     - 257.3 uV
-     - -27.8 dBc
-     - -28.1 dBc
+     - 4
+     - 49.97, 49.96 MHz
+     - 0.014
+     - 4.914, 4.922 MHz
+     - 230.0, 228.9 uV
+     - -30.2, -30.2 dBc
 
-The response and the noise agree within 0.05% and 0.3%. The model leaves out the noise of the
-test switches, the detectors and the input network, which is therefore below that resolution. IM3
-agrees within 0.5 dB at ss_hot and fs_hot and is 1.9 to 5.6 dB better than the transistors at tt,
-sf_cold and ff_cold. The model takes only the differential cubic terms, and the note "Two-tone
-intermodulation" found the common-mode path largest at ff_cold, so the difference is that path.
+The centre frequency agrees within 0.15%, the bandwidth within 0.3% and the noise within 0.5%. IM3
+agrees within 0.6 dB at every corner. Before the trim the model was up to 5.6 dB better than the
+transistors at ff_cold, where the common-mode path led; with every corner near tt's overdrive that
+path is small, and the model's differential cubic terms carry the products.
 
 IM3 against tone amplitude
 --------------------------
 
 ``make model-records RUN=...`` on the parameters of the same run writes build/records/im3_CORNER.csv
 (10 to 200 mV peak per tone). The model's products rise by 40 dB a decade, since it takes one
-Volterra step. The model reaches the specification's -32 dBc at 101 mV (tt), 138 mV (ss_hot),
-80 mV (ff_cold), 96 mV (sf_cold) and 80 mV (fs_hot) per tone. The datasheet's IM3 curve draws these
-lines with the transistor points of filter_im3 at 100 mV. No transistor run at other amplitudes
-was made.
+Volterra step. The model reaches the specification's -32 dBc at 113 mV (tt), 117 mV (ss_hot),
+115 mV (ff_cold), 116 mV (sf_cold) and 90 mV (fs_hot) per tone. The datasheet's IM3 curve draws
+these lines with the transistor points of filter_im3 at 100 mV. No transistor run at other
+amplitudes was made.
 
 Output noise density
 --------------------
 
 The same command writes build/records/noise_CORNER.csv, the model's output density from 40 to
-60 MHz. In the band it lies on the filter_noise density of the same run at every corner, with the
-two maxima near 48 and 52 MHz (about 110 nV per root Hz at tt and 127 at fs_hot). The datasheet's
-noise curve draws both.
+60 MHz. The datasheet's noise curve draws it over the filter_noise density of the same run.
 
 Bandwidth and ripple under mismatch
 -----------------------------------
 
 ``make model-montecarlo`` runs the model bench over 20 mismatch samples at tt (records configuration
-"model_mismatch", in a clone of commit efcc196, whose design is that of 0c97800; it took 177 s at
-three samples at a time), takes the standard deviation of every block parameter over the samples,
-and draws 1000 ladders (seed 20250) in which each resonator and each unit instance gets its own
-draw. Each ladder is tuned by the model's copy of the production search before it is measured.
+"model_mismatch"), takes the standard deviation of every block parameter over the samples, and
+draws 1000 ladders (seed 20250) in which each resonator and each unit instance gets its own draw.
+Each ladder is tuned by the model's copy of the production search before it is measured. The run
+below was made in the working tree of commit 1dd71db with the same commands as the target, its
+signoff step at up to three samples at a time.
 
 .. list-table::
    :header-rows: 1
@@ -122,26 +101,21 @@ draw. Each ladder is tuned by the model's copy of the production search before i
      - misses
    * - model, tuned ladders
      - 1000
-     - 4.929 MHz
-     - 0.086 MHz
-     - 4.598 to 5.175 MHz
-     - 0.36 dB
+     - 4.930 MHz
+     - 0.077 MHz
+     - 4.584 to 5.121 MHz
+     - 0.39 dB
      - 0
    * - transistors, filter_ac samples of the CI run
      - 20
      - 4.946 MHz
-     - 0.072 MHz
-     - 4.719 to 5.027 MHz
-     - 0.084 dB
+     - 0.055 MHz
+     - 4.846 to 5.052 MHz
+     - 0.032 dB
      - 0
 
-The model's spread is a little wider than the 20 transistor samples, as expected of 1000 draws with
-every instance independent. No model sample leaves 4.25 to 5.75 MHz or exceeds 1.5 dB of ripple. In
-the same 20 samples the model bench itself (every sample's own blocks put in every instance) gave
-fc_err_pct from 0.010 to 0.48, within the 1% of row model_fc for every sample; its transistor filter
-found the same bandwidth at every sample as filter_ac in the CI run of commit ae584f9.
-
-An earlier run of the same target, in a clone of commit 1d4d546, gave 4.927 +- 0.087 MHz (4.540 MHz
-worst), at most 0.31 dB of ripple and fc_err_pct from 0.001 to 0.35. Its model bench ran ngspice
-without the sign-off start-up file, so its mismatch samples were not those of the other benches
-(note "Start-up file of the model bench").
+No model sample leaves 4.25 to 5.75 MHz or exceeds 1.5 dB of ripple. The model's worst bandwidth
+is 8.3% below 5 MHz, inside the -10% of the mismatch budget. In the same 20 samples the model bench
+itself (every sample's own blocks put in every instance) gave fc_err_pct from 0.010 to 0.52, within
+the 1% of row model_fc for every sample. The model holds the trim at the search's code only; the
+search found code 3 in every sample.
