@@ -210,7 +210,35 @@ filter needs, and the test switch is simulated on its own as a schematic. The mo
 the Python model of the filter, on block parameters taken at the same tuning, with the extracted
 filter. A missed row stands in the open items of the sign-off with its reason, except
 the stretch row, which gates nothing. The note "Two-tone intermodulation" covers IM3 and the note "Tuning margin" covers the margins of
-the tuning pins.
+the tuning pins. IM3 is met at tt, ss_hot, ff_cold and sf_cold and missed at fs_hot, the fast PMOS
+at 85 C, which meets it only from about code 6, above the code that the search chooses.
+
+IM3, trim code and pins at the crossings that the specification's ranges allow, from the crossings
+record of the same design (outside CI, extracted resonator):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - VTUNE_F, VTUNE_Q
+     - IM3
+   * - ss, -20 C, 1.62 V, high passives
+     - 3
+     - 1.754, 1.795 V
+     - -35.1 dBc
+   * - ff, 85 C, 1.62 V, low passives
+     - 5
+     - 1.557, 1.484 V
+     - -31.2 dBc (missed)
+   * - ss, 85 C, 1.62 V, low passives
+     - 2
+     - 1.555, 1.574 V
+     - -33.6 dBc
+   * - ff, -20 C, 1.98 V, high passives
+     - 4
+     - 1.537, 1.553 V
+     - -32.7 dBc
 
 .. include:: datasheet_results.rst
 
@@ -218,18 +246,20 @@ Power
 -----
 
 Power is taken from a transient of the whole filter after its tuning, from VDD and both tuning
-pins. The specification sets its limit at the typical corner only. The slow corner tunes VTUNE_F
-high and every finger's current rises with it, so the supply must be sized for the largest figure
-in the table.
+pins. The specification sets its limit at the typical corner only. The fast and cold corners take
+the upper trim codes and tune VTUNE_F above tt's, and every finger's current rises with it, so the
+supply must be sized for the largest figure in the table. The table also gives the trim code and
+both pins that each corner's search found.
 
 .. include:: datasheet_power.rst
 
 Resonator layout
 ----------------
 
-The resonator is drawn by a klayout.db script. The two integrators sit side by side as mirror
-images, with each node's MIM pair (two cap_mim_m3_1 halves in antiparallel) above and below its
-integrator. The cell is 140.25 x 103.59 um. The note "Resonator layout" gives the floorplan, the
+The resonator is drawn by klayout.db scripts. The two integrators sit side by side as mirror
+images, with each node's fixed MIM pair (two cap_mim_m3_1 halves in antiparallel) above and below
+its integrator, and each node's trim bank beside it on the signal axis, P and N units mirrored
+about it. The cell is 614.85 x 86.98 um (53,477 um2). The note "Resonator layout" gives the floorplan, the
 matching and the extracted node capacitance.
 
 .. image:: resonator_layout.png

@@ -208,23 +208,24 @@ resonator after that.
        corners of most mobility settle near weak inversion (first design -22.4 dBc at ff_cold).
      - Serious
      - A three-bit capacitor trim on every node pair (cells/cap_trim.spice), the code chosen by the
-       search from an overdrive proxy, and a finger of nfet 0.70 um and pfet 1.75 um. On the
-       extracted resonator IM3 is -33.4 dBc at tt (code 3), -34.2 at ss_hot (code 1), -33.8 at
-       ff_cold (code 7) and -34.6 at sf_cold (code 4), and -30.1 dBc at fs_hot (code 4), which
-       stays in the pending list (note "Two-tone intermodulation").
+       search from an overdrive proxy, and a finger of nfet 0.70 um and pfet 1.75 um. In the CI
+       run of commit 1dd71db (extracted resonator) IM3 is -33.5 dBc at tt (code 3), -34.5 at
+       ss_hot (code 1), -33.8 at ff_cold (code 7) and -34.6 at sf_cold (code 4), and -30.2 dBc at
+       fs_hot (code 4), which stays in the pending list with -31.2 dBc at ff, 85 C, 1.62 V (note
+       "Two-tone intermodulation", record "Crossings").
      - row im3 (filter_im3 at the five corners), ct_code printed by every tuned bench.
    * - R18
      - A trim that only adds capacitance cannot hold tt and ss_hot inside the pins.
      - Serious
      - The trim is two-sided about tt: the fixed MIM halves are 30.0 um, tt tunes on code 3 and
-       ss_hot on code 1. Both pins keep 50 mV from their ends at the five corners (VTUNE_F 1.548 to
-       1.733 V, VTUNE_Q 1.500 to 1.768 V in the filter_im3 runs).
-     - rows tune_f_margin and tune_q_margin at the five corners.
+       ss_hot on code 1. Both pins keep 50 mV from their ends at the five corners (VTUNE_F 1.552 to
+       1.735 V, VTUNE_Q 1.505 to 1.771 V in the CI run) and at the four crossings.
+     - rows tune_f_margin and tune_q_margin at the five corners, ``make crossings``.
    * - R19
      - Raising tt's VTUNE_F breaks the power limit (about 0.07 mW per mV).
      - Serious
      - tt stays on code 3 near VTUNE_F 1.55 V. At 1.581 V (fixed halves of 31.2 um) filter_tran
-       gave 23.8 mW, so the halves were cut to 30.0 um for 1.548 V.
+       gave 23.8 mW, so the halves were cut to 30.0 um, and the CI run gave 21.8 mW at 1.552 V.
      - row power at tt; power at every corner as a record.
    * - R20
      - A threshold on VTUNE_F alone puts corners and samples on code boundaries.
@@ -238,8 +239,9 @@ resonator after that.
      - The trim's on-state loss pushes VTUNE_Q down, and the self fingers on VTUNE_Q then run below
        the fixed cross pair on VTUNE_F.
      - Serious
-     - The switches keep the loss at the top code at 2.8% of the termination at tt (row trim_loss,
-       limit 5%). VTUNE_Q minus VTUNE_F stays within 50 mV at four corners (+0.017 to +0.035 V) but
+     - The switches keep the loss at the top code at 4.7% of the termination at ss_hot and 2.3% at
+       tt (row trim_loss, limit 5%), after a first sizing 1.25 times narrower gave 5.95% at
+       ss_hot. VTUNE_Q minus VTUNE_F stays within 50 mV at four corners (+0.017 to +0.035 V) but
        is -0.104 V at fs_hot, at every code, because the node's output conductance is largest
        there. One cross finger more moves every corner by about 80 mV, so no count holds all five
        within 50 mV. With 16 cross fingers fs_hot came to -0.03 V and its IM3 did not improve
@@ -248,9 +250,9 @@ resonator after that.
    * - R22
      - Mismatch leaves less bandwidth margin than CI's 20 samples show.
      - Minor
-     - The finger's width was changed, and the bandwidth under mismatch is held by the 20 samples
-       of CI (row bw_mismatch). The model's population of 1000 tuned ladders was not rerun for the
-       trim.
+     - The finger's width was changed. The 20 samples of the CI run gave 4.846 MHz at worst
+       (row bw_mismatch), and 1000 tuned model ladders 4.584 MHz at worst, -8.3% (note "Model
+       records").
      - row bw_mismatch; ``make model-montecarlo``.
    * - D1
      - The node's common-mode conductance is 27 fingers (1.35 gm_r) with 12 self and 15 cross

@@ -283,6 +283,9 @@ banks, each run with its own search:
      - 1.604, 1.500 V
      - -30.1 dBc
 
+These runs had the trim switches at 40, 80 and 160 um. With the switches at 50, 100 and 200 um,
+the CI run of commit 1dd71db gave -33.5, -34.5, -33.8, -34.6 and -30.2 dBc on the same codes, and
+the crossings record gave -31.2 dBc at ff, 85 C, 1.62 V (code 5), the other fast PMOS at 85 C.
 Power at tt is in the README's results. An earlier cut with fixed halves of 31.2 um tuned tt to
 1.581 V on code 3 and gave -34.1 dBc there, but 23.8 mW.
 
@@ -327,8 +330,8 @@ tt's 1.18) and its VTUNE_F passes its threshold on code 4.
 
 Status
 ------
-The row im3 is met at tt, ss_hot, ff_cold and sf_cold and missed at fs_hot, -30.1 dBc against
--32 dBc, and stays in the pending list with that figure. Meeting it at fs_hot needs a code rule
+The row im3 is met at tt, ss_hot, ff_cold and sf_cold and missed at fs_hot, -30.2 dBc against
+-32 dBc in the CI run, and stays in the pending list with that figure. Meeting it at fs_hot needs a code rule
 that sends the fast PMOS at 85 C about two codes higher than tt's thresholds do (for example on the
 node common mode against VTUNE_F), which changes the plan's code rule and needs its own review, and
 costs power at fs_hot only, where the specification sets none.
