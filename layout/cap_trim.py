@@ -57,16 +57,21 @@ class Pen(nauta_ota.Pen):
         self.via2(x, y)
 
     def via3_array(self, x1, y1, x2, y2, pitch):
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        columns = int((x2 - x1 - 0.2) / pitch + 1e-6) + 1
-        rows = int((y2 - y1 - 0.2) / pitch + 1e-6) + 1
-        left = (x1 + x2) / 2 - ((columns - 1) * pitch + 0.2) / 2
-        bottom = (y1 + y2) / 2 - ((rows - 1) * pitch + 0.2) / 2
-        for i in range(columns):
-            for j in range(rows):
-                x, y = snap(left + i * pitch), snap(bottom + j * pitch)
-                self.box("via3", x, y, x + 0.2, y + 0.2)
+        via3_grid(self, x1, y1, x2, y2, pitch)
+
+
+def via3_grid(pen, x1, y1, x2, y2, pitch):
+    """A centred array of via3 over a box, on any pen with box()."""
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    columns = int((x2 - x1 - 0.2) / pitch + 1e-6) + 1
+    rows = int((y2 - y1 - 0.2) / pitch + 1e-6) + 1
+    left = (x1 + x2) / 2 - ((columns - 1) * pitch + 0.2) / 2
+    bottom = (y1 + y2) / 2 - ((rows - 1) * pitch + 0.2) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = snap(left + i * pitch), snap(bottom + j * pitch)
+            pen.box("via3", x, y, x + 0.2, y + 0.2)
 
 
 def fingers(width, odd=False):

@@ -78,16 +78,7 @@ class Pen:
         self.cell.shapes(self.layer[layer]).insert(db.DText(name, db.DTrans(snap(x), snap(y))))
 
     def via3_array(self, x1, y1, x2, y2, pitch):
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        columns = int((x2 - x1 - 0.2) / pitch + 1e-6) + 1
-        rows = int((y2 - y1 - 0.2) / pitch + 1e-6) + 1
-        left = (x1 + x2) / 2 - ((columns - 1) * pitch + 0.2) / 2
-        bottom = (y1 + y2) / 2 - ((rows - 1) * pitch + 0.2) / 2
-        for i in range(columns):
-            for j in range(rows):
-                x, y = snap(left + i * pitch), snap(bottom + j * pitch)
-                self.box("via3", x, y, x + 0.2, y + 0.2)
+        cap_trim.via3_grid(self, x1, y1, x2, y2, pitch)
 
     def via4(self, x, y):
         self.box("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
