@@ -321,15 +321,3 @@ def exits(cell):
     plate = UNIT_SIDE + 2 * PLATE_SURROUND
     row_right = ROW_START + sum(BIT_UNITS) * (plate + UNIT_GAP) - UNIT_GAP
     return {"bar": row_right + 1.5 + EXIT_WIDTH / 2}
-
-
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/cap_trim.gds")
-
-
-if __name__ == "__main__":
-    main()
