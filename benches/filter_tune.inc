@@ -8,9 +8,6 @@
 .nodeset v(xdut.bx1p)=1.2 v(xdut.bx1n)=1.2 v(xdut.bx2p)=0.3 v(xdut.bx2n)=0.3
 .nodeset v(outp)=1.2 v(outn)=1.2 v(xdut.cx2p)=0.3 v(xdut.cx2n)=0.3
 
-* trim inner nodes start at VSS, or a switched-on bank needs gmin stepping at ff_cold
-.nodeset v(xdut.xa.xt1_t0p)=0 v(xdut.xa.xt1_t0n)=0 v(xdut.xa.xt1_t1p)=0 v(xdut.xa.xt1_t1n)=0 v(xdut.xa.xt1_t2p)=0 v(xdut.xa.xt1_t2n)=0 v(xdut.xa.xt2_t0p)=0 v(xdut.xa.xt2_t0n)=0 v(xdut.xa.xt2_t1p)=0 v(xdut.xa.xt2_t1n)=0 v(xdut.xa.xt2_t2p)=0 v(xdut.xa.xt2_t2n)=0 v(xdut.xb.xt1_t0p)=0 v(xdut.xb.xt1_t0n)=0 v(xdut.xb.xt1_t1p)=0 v(xdut.xb.xt1_t1n)=0 v(xdut.xb.xt1_t2p)=0 v(xdut.xb.xt1_t2n)=0 v(xdut.xb.xt2_t0p)=0 v(xdut.xb.xt2_t0n)=0 v(xdut.xb.xt2_t1p)=0 v(xdut.xb.xt2_t1n)=0 v(xdut.xb.xt2_t2p)=0 v(xdut.xb.xt2_t2n)=0 v(xdut.xc.xt1_t0p)=0 v(xdut.xc.xt1_t0n)=0 v(xdut.xc.xt1_t1p)=0 v(xdut.xc.xt1_t1n)=0 v(xdut.xc.xt1_t2p)=0 v(xdut.xc.xt1_t2n)=0 v(xdut.xc.xt2_t0p)=0 v(xdut.xc.xt2_t0n)=0 v(xdut.xc.xt2_t1p)=0 v(xdut.xc.xt2_t1n)=0 v(xdut.xc.xt2_t2p)=0 v(xdut.xc.xt2_t2n)=0
-
 .control
 set tune_vdd = vdd
 set tune_vcm = xdut.vcm

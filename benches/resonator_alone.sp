@@ -42,8 +42,6 @@ cwn x1n 0 30f
 
 * start from a latched common mode, so a latch is found rather than the balanced point
 .nodeset v(x1p)=1.2 v(x1n)=1.2 v(x2p)=0.3 v(x2n)=0.3
-* trim inner nodes start at VSS, under the extracted netlist's flat names
-.nodeset v(xdut.xt1_t0p)=0 v(xdut.xt1_t0n)=0 v(xdut.xt1_t1p)=0 v(xdut.xt1_t1n)=0 v(xdut.xt1_t2p)=0 v(xdut.xt1_t2n)=0 v(xdut.xt2_t0p)=0 v(xdut.xt2_t0n)=0 v(xdut.xt2_t1p)=0 v(xdut.xt2_t1n)=0 v(xdut.xt2_t2p)=0 v(xdut.xt2_t2n)=0
 
 .control
 set tune_vdd = vdd

@@ -22,12 +22,10 @@ alter vsb = $vdd_on
 alter vsc = $vdd_on
 save detp detn
 
-* level with no tone, taken off every step to remove the detector's offset
-alter @vinp[sin] = [ 0 0 50e6 ]
-alter @vinn[sin] = [ 0 0 50e6 ]
-tran 0.5n 0.5u 0 0.5n
-let det = v(detp) - v(detn)
-meas tran offset avg det from=0.3u to=0.5u
+* level with no tone, taken off every step to remove the detector's offset; with no
+* tone the circuit rests at its operating point
+op
+let offset = v(detp) - v(detn)
 set offset = "$&offset"
 destroy all
 

@@ -14,6 +14,13 @@ set ct_proxy_threshold = 1.1206
 set ct_proxy_threshold_alone = 0.3817
 set ct_vf_ceiling = 1.93
 
+* A fast PMOS needs more overdrive than the proxy asks for. It shows as a low source-gate
+* voltage at the trip point (VTUNE_F - VCM), and at 85 C as a dq near -0.1 V, so either one
+* below its floor at the first dq raises the code.
+set ct_dq_floor = -0.03
+set ct_vsg_floor = 0.69
+set ct_raise = 2
+
 * names from the including deck
 if $?tune_vdd = 0 or $?tune_vcm = 0 or $?tune_f_source = 0 or $?tune_q_source = 0 or $?tune_current_source = 0 or $?tune_code_sources = 0 or $?tune_short_sources = 0
   echo "tune: the deck has not named its supply, VCM, pin sources or short sources"
@@ -35,6 +42,8 @@ if $tune_alone = 1
   set ct_proxy_threshold = $ct_proxy_threshold_alone
 end
 
+* every ac analysis keeps its operating point as the plot before it
+option keepopinfo
 op
 let vddval = v($tune_vdd)
 set vdd_on = "$&vddval"
@@ -47,18 +56,15 @@ set dq = 0
 set tune_failed = 0
 
 * jobs: 1 tunes A over the wide window at tt's code, 2 predicts the code, 3 tunes A again
-* over the wide window if the code changed, 4 sets dq over its wide window, 5 tunes A over
-* the narrow window around its answer, 6 sets dq over its narrow window.
-* Job 1 or 3 is the first pass of step 1 (shorts on, dq = 0), so its answer is kept.
-foreach job 1 2 3 4 5 6
-  set search = 1
-  if $job = 2 or $tune_failed = 1
-    set search = 0
-  end
-  if $job = 3 and $retune = 0
-    set search = 0
-  end
-
+* over the wide window if the code changed, 4 sets dq over its wide window, 5 raises the
+* code if dq or VTUNE_F - VCM marks a fast PMOS, 6 to 8 repeat steps 1 and 2 over their
+* wide windows at the raised code (7 one code lower if VTUNE_F went past the ceiling),
+* 9 tunes A over the narrow window around its answer, 10 sets dq over its narrow window.
+* The narrow windows (25 mV either side) start regula falsi from their ends. Every first
+* pass of step 1 runs with dq = 0, and only the first dq decides the raise.
+set raised = 0
+set lowered = 0
+foreach job 1 2 3 4 5 6 7 8 9 10
   * code prediction from the pin current at the tuned point and 0.1 V above it
   if $job = 2 and $tune_failed = 0
     foreach source $tune_short_sources
@@ -116,6 +122,7 @@ foreach job 1 2 3 4 5 6
     if $pick = -1
       set pick = $below
     end
+    set ct_top = $below
     if $pick <> $ct_code
       set retune = 1
     end
@@ -123,7 +130,64 @@ foreach job 1 2 3 4 5 6
     destroy all
   end
 
-  if $search = 1
+  * a fast PMOS at a hot corner needs more overdrive than the proxy shows
+  * the trials of job 4 all ran at VTUNE_F = vf
+  if $job = 5 and $tune_failed = 0
+    let vsgv = $vf - $vcm_seen
+    set vsg = "$&vsgv"
+    if $dq < $ct_dq_floor or $vsg < $ct_vsg_floor
+      let upv = $ct_code + $ct_raise
+      if upv > $ct_top
+        let upv = $ct_top
+      end
+      if upv > $ct_code
+        echo "tune: VTUNE_Q - VTUNE_F $dq V, VTUNE_F - VCM $vsg V, code $ct_code raised to $&upv"
+        set ct_code = "$&upv"
+        set raised = 1
+        set dq = 0
+      end
+    end
+  end
+  if $job = 7 and $raised = 1 and $tune_failed = 0
+    if $vf > $ct_vf_ceiling
+      let downv = $ct_code - 1
+      echo "tune: VTUNE_F $vf V above $ct_vf_ceiling V at code $ct_code, lowered to $&downv"
+      set ct_code = "$&downv"
+      set lowered = 1
+    end
+  end
+
+  * roles: 1 step 1 wide, 2 step 2 wide, 3 step 1 narrow, 4 step 2 narrow
+  set role = 0
+  if $job = 1
+    set role = 1
+  end
+  if $job = 3 and $retune = 1
+    set role = 1
+  end
+  if $job = 4
+    set role = 2
+  end
+  if $job = 6 and $raised = 1
+    set role = 1
+  end
+  if $job = 7 and $lowered = 1
+    set role = 1
+  end
+  if $job = 8 and $raised = 1
+    set role = 2
+  end
+  if $job = 9
+    set role = 3
+  end
+  if $job = 10
+    set role = 4
+  end
+  if $tune_failed = 1
+    set role = 0
+  end
+
+  if $role > 0
     * code pins at 0 or VDD
     let ctv = $ct_code
     let b2 = floor(ctv / 4)
@@ -142,49 +206,53 @@ foreach job 1 2 3 4 5 6
     * step 1: resonator A alone, VTUNE_F for the peak at 50 MHz
     * step 2: whole filter, VTUNE_Q - VTUNE_F for the deck's gain at 50 MHz
     set stepf = 1
-    if $job = 4 or $job = 6
+    if $role = 2 or $role = 4
       set stepf = 0
     end
     if $stepf = 1
       foreach source $tune_short_sources
         alter $source = $vdd_on
       end
-      if $job < 5
+      if $role = 1
         set lo = 1.10
         set hi = 2.10
         set halvings = 5
+        set trials = 10
       else
         let lov = ($vf) - 0.025
         let hiv = ($vf) + 0.025
         set lo = "$&lov"
         set hi = "$&hiv"
-        set halvings = 2
+        set halvings = 0
+        set trials = 7
       end
     else
       foreach source $tune_short_sources
         alter $source = 0
       end
-      if $job = 4
+      if $role = 2
         set lo = -0.20
         set hi = 0.20
         set halvings = 4
+        set trials = 9
       else
         let lov = ($dq) - 0.025
         let hiv = ($dq) + 0.025
         set lo = "$&lov"
         set hi = "$&hiv"
-        set halvings = 2
+        set halvings = 0
+        set trials = 7
       end
     end
 
     * each step brackets its target, halves the bracket a few times, then closes in by
-    * regula falsi with the illinois rule
-    let trialsv = $halvings + 5
-    set trials = "$&trialsv"
+    * regula falsi with the illinois rule until two points fall within 20 uV
     set kept = 0
     set n = 0
+    set settled = 0
+    set xlast = 0
     repeat 12
-      if $tune_failed = 0 and $n < $trials
+      if $tune_failed = 0 and $n < $trials and $settled = 0
         if $n = 0
           set x = $lo
         else
@@ -209,35 +277,7 @@ foreach job 1 2 3 4 5 6
         set vq = "$&vqv"
         alter $tune_q_source = $vq
 
-        * common modes against VCM
-        op
-        let cmmax = 0
-        set pair = 1
-        repeat $#tune_x1_pos
-          let cmv = abs((v($tune_x1_pos[$pair]) + v($tune_x1_neg[$pair])) / 2 - v($tune_vcm))
-          if cmv > cmmax
-            let cmmax = cmv
-          end
-          let pairv = $pair + 1
-          set pair = "$&pairv"
-        end
-        set pair = 1
-        repeat $#tune_x2_pos
-          let cmv = abs((v($tune_x2_pos[$pair]) + v($tune_x2_neg[$pair])) / 2 - v($tune_vcm))
-          if cmv > cmmax
-            let cmmax = cmv
-          end
-          let pairv = $pair + 1
-          set pair = "$&pairv"
-        end
-        set cmerr = "$&cmmax"
-        if cmmax > 0.1
-          echo "tune: common mode $cmerr V from VCM at trial $x, VTUNE_Q = $vq"
-          set tune_failed = 1
-        end
-        destroy all
-
-        * three points around 50 MHz
+        * three points around 50 MHz, with the operating point kept beside them
         ac lin 3 49.9e6 50.1e6
         if $stepf = 1
           let h = v($tune_a_pos) - v($tune_a_neg)
@@ -255,6 +295,42 @@ foreach job 1 2 3 4 5 6
           end
         end
         set crit = "$&crit"
+
+        * common modes against VCM
+        setplot previous
+        strcmp other $curplot "op1"
+        if $other <> 0
+          echo "tune: no operating point beside the ac analysis at trial $x"
+          set tune_failed = 1
+        end
+        if $tune_failed = 0
+          let vcmv = v($tune_vcm)
+          set vcm_seen = "$&vcmv"
+          let cmmax = 0
+          set pair = 1
+          repeat $#tune_x1_pos
+            let cmv = abs((v($tune_x1_pos[$pair]) + v($tune_x1_neg[$pair])) / 2 - v($tune_vcm))
+            if cmv > cmmax
+              let cmmax = cmv
+            end
+            let pairv = $pair + 1
+            set pair = "$&pairv"
+          end
+          set pair = 1
+          repeat $#tune_x2_pos
+            let cmv = abs((v($tune_x2_pos[$pair]) + v($tune_x2_neg[$pair])) / 2 - v($tune_vcm))
+            if cmv > cmmax
+              let cmmax = cmv
+            end
+            let pairv = $pair + 1
+            set pair = "$&pairv"
+          end
+          set cmerr = "$&cmmax"
+          if cmmax > 0.1
+            echo "tune: common mode $cmerr V from VCM at trial $x, VTUNE_Q = $vq"
+            set tune_failed = 1
+          end
+        end
         destroy all
 
         * bracket, then shrink it; weight_lo and weight_hi are the ends' criteria
@@ -294,6 +370,13 @@ foreach job 1 2 3 4 5 6
             end
           end
         end
+        if $n > $halvings + 2
+          let movev = abs(($x) - ($xlast))
+          if movev < 20e-6
+            set settled = 1
+          end
+        end
+        set xlast = $x
         let nv = $n + 1
         set n = "$&nv"
         destroy all
@@ -331,7 +414,16 @@ destroy all
 foreach source $tune_short_sources
   alter $source = 0
 end
-op
+ac lin 3 49.9e6 50.1e6
+let h = (v($tune_out_pos) - v($tune_out_neg)) / (v($tune_in_pos) - v($tune_in_neg))
+let gdf = -ph(h[2] / h[0]) / (2 * pi * 0.2e6)
+set gd_f = "$&gdf"
+setplot previous
+strcmp other $curplot "op1"
+if $other <> 0
+  echo "tune: no operating point beside the ac analysis of the tuned filter"
+  quit 1
+end
 let cmmax = 0
 let x1sum = 0
 let x2sum = 0
@@ -363,11 +455,6 @@ set x2_cm = "$&x2cm"
 let proxy = abs(i($tune_current_source)) * 1e3 / ($ct_base_steps + $ct_code)
 set ct_proxy = "$&proxy"
 destroy all
-ac lin 3 49.9e6 50.1e6
-let h = (v($tune_out_pos) - v($tune_out_neg)) / (v($tune_in_pos) - v($tune_in_neg))
-let gdf = -ph(h[2] / h[0]) / (2 * pi * 0.2e6)
-set gd_f = "$&gdf"
-destroy all
 echo "tune: VTUNE_F $vf V, VTUNE_Q $vq V, code $ct_code, worst common mode $cmerr V, group delay $gd_a s alone and $gd_f s whole"
 if $tune_failed = 0
   if $gd_a <= 0 or $gd_f <= 0 or $cmerr > 0.1
@@ -383,6 +470,8 @@ echo "vtune_q = $vq"
 echo "dq_v = $dq"
 echo "ct_code = $ct_code"
 echo "ct_proxy = $ct_proxy"
+echo "ct_raised = $raised"
+echo "ct_vsg_v = $vsg"
 echo "x1_cm_v = $x1_cm"
 echo "x2_cm_v = $x2_cm"
 .endc

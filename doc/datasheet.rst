@@ -154,6 +154,10 @@ Trim code
    predicted proxy reaches its threshold, half a code step below tt's own point. A code whose
    predicted VTUNE_F is above 1.93 V is never taken.
 4. If the code changed, the frequency step is run again at the new code.
+5. After the first Q step, a fast PMOS raises the code by two, within the same 1.93 V. It shows as
+   an offset of VTUNE_Q from VTUNE_F below -0.03 V, or as VTUNE_F minus VCM below 0.69 V at the
+   first frequency step. Both steps then run again at the raised code, and a VTUNE_F above 1.93 V
+   there brings the code down by one and the frequency step runs once more.
 
 Frequency step in test mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -186,9 +190,9 @@ Tuning in the testbenches
 
 The testbenches run the same search in benches/tune.inc before every measurement. It brackets
 VTUNE_F over 1.10 to 2.10 V and the offset over -0.20 to +0.20 V, halves each bracket a few times and
-closes in by regula falsi, 33 trials and two operating points for the code and both steps run twice
-(43 trials when the code changes), and it checks every node's common mode against VCM on every
-trial, which a tester cannot see. The proxy is read from the filter's own VTUNE_F current. In the VTUNE_F step the
+closes in by regula falsi, about 32 trials and two operating points for the code and both steps run
+twice (about 42 trials when the code changes and 60 when it is raised), and it checks every node's
+common mode against VCM on every trial, which a tester cannot see. The proxy is read from the filter's own VTUNE_F current. In the VTUNE_F step the
 testbenches take the peak from an AC analysis of resonator A's outer node and not from the
 detector. The test_mode bench then reads the detector at that tuning, so the row ``test_peak``
 shows how far the detected peak lies from 50 MHz when the small-signal peak is there. A search that closes the

@@ -6,8 +6,10 @@ and the plan later, the first circuit was reviewed as netlists and runs (cases R
 half-width trim finger of the fixed cross pair was read against the specification and the plan
 before it was drawn (cases T1 to T5). The capacitor trim was planned from a run of the specification
 as built (cases R17 to R22), and the changes made while building it were read by one fresh reviewer
-against the specification and the plan (cases D1 to D4). Cases F1 and F2 are planted faults in the detector and in the
-Hughes compensation. Each row gives the failing case, its severity, the fix or the reason for none,
+against the specification and the plan (cases D1 to D4). A raise of the trim code for a fast PMOS
+and a block bench for the detector were read by one fresh reviewer against the specification and
+the plan before they were built (cases E1 to E8). Cases F1 and F2 are planted faults in the
+detector and in the Hughes compensation. Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. Figures come from the ``signoff sim`` or ``signoff run`` runs
 named in the last column, on the schematic until the resonator was drawn and on the extracted
 resonator after that.
@@ -279,17 +281,78 @@ resonator after that.
      - A .nodeset on a net that the netlist lacks is ignored with a warning, so a run of the
        schematic resonator (``--schematic``) loses the start of the trim's inner nodes.
      - Minor
-     - The nodesets carry the flat names of the extracted resonator, which every sign-off run
-       simulates. Runs with ``--schematic`` then fall back to gmin stepping at ff_cold, which
-       converges but is slow (note "Trim switches in simulation").
+     - The extracted banks, drawn as wide fingers, converge without nodesets at every corner and
+       code, so the filter decks and resonator_alone set none on them. Runs with ``--schematic``
+       fall back to gmin stepping at ff_cold, which converges but is slow (note "Trim switches in
+       simulation").
      - every filter bench on the extracted resonator.
+   * - E1
+     - The dq floor of -50 mV is a budget, not the point where IM3 crosses its limit, so a part
+       between -40 and -50 mV, or a fast corner at another temperature, could fail unraised.
+     - Major
+     - Runs at fs 27 C, fs 55 C, fs -20 C, tt 85 C and ff 85 C (note "Two-tone intermodulation")
+       found fs at 27 C failing (-30.4 dBc) with dq at -0.016 V. The floor moved to -0.03 V, and a
+       second reading, VTUNE_F minus VCM below 0.69 V, raises the code too. At tt the 20 samples'
+       dq spread is 5 mV and their VTUNE_F minus VCM lies 20 mV above its floor.
+     - row im3 at the five corners, filter_im3 at the extra corners, tests/test_tune.py.
+   * - E2
+     - The raise leaves fs_hot about 0.7 dB inside the limit, and the ff 85 C crossing at the top
+       code, where the trim's loss is largest, was not measured.
+     - Major
+     - Measured with the raise: fs_hot on code 6 at -32.4 dBc, ff 85 C on code 7 at -33.4 dBc with
+       VTUNE_Q minus VTUNE_F at -0.084 V. IM3 under mismatch at fs_hot was not run.
+     - row im3 at fs_hot, record "Crossings".
+   * - E3
+     - The raised code comes from step 0's square-law fit, which underestimates VTUNE_F at the
+       upper codes, so a raise could land past 1.93 V.
+     - Major
+     - After the raised code's first tuning, a VTUNE_F above 1.93 V brings the code down by one and
+       A is tuned again, once. Only the first dq and source-gate reading decide the raise.
+     - tests/test_tune.py (a pin law whose fit underestimates the top codes), rows tune_f_margin
+       and tune_q_margin.
+   * - E4
+     - After the raise fs_hot runs near 1.84 V at the most gm of any corner, so the VTUNE_F pin
+       carries its largest current there.
+     - Minor
+     - The pin current and the power at fs_hot are printed (ct_proxy times the code's capacitance,
+       and filter_tran's p_mw). The pin's strap is drawn with the whole core.
+     - filter_tran at fs_hot (record).
+   * - E5
+     - With the sink off, the detector's hold node could act as a peak hold and read a level as
+       large as the biased detector's, so a minimum alone might pass the fault.
+     - Serious
+     - Run with the patch applied: the level reads -0.017 to -0.012 mV at the five corners, because
+       the followers cannot charge 2 pF within the bench's 800 ns without sink current. The bench
+       also steps the tone down and prints the level after the step.
+     - row detector_level, fault entry detector_unbiased.
+   * - E6
+     - The block bench's tone must match what A.X1 carries in test mode.
+     - Major
+     - 100 mV peak differential, then 64 mV (the band edges), on the bias block's VCM with VTUNE_F
+       at both ends of the tuned window (1.35 and 1.93 V), the worse printed.
+     - detector bench at the five corners.
+   * - E7
+     - A fault caught on a block bench shows that bench sees it, not that test mode would reject the
+       part.
+     - Major
+     - The patch sits inside the rectifier cell, so the filter carries it too, and its test mode
+       figures (0.47 mV at tt) stay recorded in the note "Planted faults".
+     - row test_peak_level, note "Planted faults".
+   * - E8
+     - A minimum fitted just below the worst corner has no known margin, and follower mismatch moves
+       the detector's gain.
+     - Minor
+     - The row takes the test mode's own 2 mV minimum on the 100 mV tone (5.26 mV at fs_hot), with
+       a second row over 20 mismatch samples.
+     - rows detector_level and detector_level_mismatch.
    * - F1
      - The detector's sink left unbiased (xsink_p's gate on VSS in place of NBIAS) leaves test mode
        with almost no level.
      - Serious
      - Planted as tests/faults/detector_unbiased.patch. The peak level falls to 0.47 mV at tt and
-       1.13 mV at ff_cold, below the 2 mV of row test_peak_level (note "Planted faults").
-     - row test_peak_level, and the fault entry detector_unbiased.
+       1.13 mV at ff_cold, below the 2 mV of row test_peak_level, and the detector bench reads
+       -0.017 to -0.012 mV (note "Planted faults").
+     - row detector_level and the fault entry detector_unbiased, row test_peak_level.
    * - F2
      - A Hughes capacitor tied to the follower of its own phase adds to the main pair's Cgd instead
        of cancelling it, and LVS cannot see the slip when the layout carries it too.

@@ -21,13 +21,13 @@ vct2 ct2 0 0
 vct1 ct1 0 0
 vct0 ct0 0 0
 vsb sb 0 0
-vcm vcm 0 0.9
+vcm vcm 0 {vcm}
 vgp gp vcm dc 0 ac 0.5
 vgn gn vcm dc 0 ac -0.5
 bpin vtf 0 i = {pin}
 bfwd vcm x2 i = -{k} * (v(vtf) - {v0}) * (v(x1) - v(vcm))
 bret vcm x1 i = {k} * (v(vtf) - {v0}) * (v(x2) - v(vcm))
-bloss x1 vcm i = (0.32e-3 + 1e-3 * (v(vtq) - v(vtf))) * (v(x1) - v(vcm))
+bloss x1 vcm i = ({loss} + 1e-3 * (v(vtq) - v(vtf))) * (v(x1) - v(vcm))
 gin vcm x1 gp gn 0.3e-3
 rx1 x1 vcm 1g
 rx2 x2 vcm 1g
@@ -67,11 +67,13 @@ def banks():
     return "\n".join(lines)
 
 
-def run(tmp_path, pin, v_tt, names=NAMES):
+def run(tmp_path, pin, v_tt, names=NAMES, dq=GAIN_DQ, vcm=0.9):
     const = constants()
     base = const["ct_base_steps"]
     k = 2 * math.pi * F0 * (base + const["ct_tt_code"]) * 1e-12 / (v_tt - V0)
-    deck = DECK.format(pin=pin, k=k, v0=V0, base=base, banks=banks(), search=SEARCH,
+    # unity gain from gp, gn to x1 where the loss equals gin, at VTUNE_Q - VTUNE_F = dq
+    loss = 0.3e-3 - 1e-3 * dq
+    deck = DECK.format(pin=pin, k=k, v0=V0, base=base, banks=banks(), search=SEARCH, loss=loss, vcm=vcm,
                        names="\n".join(f"set {name} = {value}" for name, value in names.items()))
     (tmp_path / "search.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
@@ -79,20 +81,32 @@ def run(tmp_path, pin, v_tt, names=NAMES):
     return done, printed
 
 
-def expected(square, v_tt):
+def expected(square, v_tt, v0_pin=V0, dq=GAIN_DQ, vcm=0.9):
+    # the search fits the pin current, a (V - v0_pin)^2, while gm follows V - V0
     const = constants()
     base, tt = const["ct_base_steps"], const["ct_tt_code"]
-    pick, below, points = None, 0, {}
+
+    def tuned(code):
+        return V0 + (v_tt - V0) * (base + code) / (base + tt)
+
+    def proxy(code):
+        return square * 1e3 * (tuned(code) - v0_pin) ** 2 / (base + code)
+
+    pick, top = None, 0
     for code in range(8):
-        drive = (v_tt - V0) * (base + code) / (base + tt)
-        points[code] = (V0 + drive, square * 1e3 * drive ** 2 / (base + code))
-        if points[code][0] <= const["ct_vf_ceiling"]:
-            below = code
-            if pick is None and points[code][0] >= const["ct_vf_threshold"] \
-                    and points[code][1] >= const["ct_proxy_threshold"]:
+        predicted = v0_pin + (v_tt - v0_pin) * (base + code) / (base + tt)
+        if predicted <= const["ct_vf_ceiling"]:
+            top = code
+            if pick is None and predicted >= const["ct_vf_threshold"] \
+                    and square * 1e3 * (predicted - v0_pin) ** 2 / (base + code) >= const["ct_proxy_threshold"]:
                 pick = code
-    code = below if pick is None else pick
-    return code, points[code]
+    code = top if pick is None else pick
+    flagged = dq < const["ct_dq_floor"] or tuned(code) - vcm < const["ct_vsg_floor"]
+    if flagged and min(code + const["ct_raise"], top) > code:
+        code = min(code + int(const["ct_raise"]), top)
+        if tuned(code) > const["ct_vf_ceiling"]:
+            code -= 1
+    return code, (tuned(code), proxy(code))
 
 
 @pytest.mark.parametrize("square, v_tt", [(20e-3, 1.35), (20e-3, 1.60), (2e-3, 1.60)])
@@ -105,10 +119,48 @@ def test_code_and_pins_match_the_square_law(tmp_path, square, v_tt):
     assert printed["ct_proxy"] == pytest.approx(proxy, rel=5e-3)
     assert printed["dq_v"] == pytest.approx(GAIN_DQ, abs=5e-3)
     assert printed["vtune_q"] == pytest.approx(printed["vtune_f"] + printed["dq_v"], abs=1e-4)
+    assert printed["ct_raised"] == 0
+    assert printed["ct_vsg_v"] == pytest.approx(vtune - 0.9, abs=2e-3)
 
 
 def test_the_three_cases_take_different_branches():
     assert len({expected(*case)[0] for case in [(20e-3, 1.35), (20e-3, 1.60), (2e-3, 1.60)]}) == 3
+
+
+@pytest.mark.parametrize("square, v_tt, v0_pin", [(20e-3, 1.60, V0), (23.5e-3, 1.75, 1.1)])
+def test_a_low_dq_raises_the_code(tmp_path, square, v_tt, v0_pin):
+    # with the pin's V0 above gm's, step 0 underestimates VTUNE_F at the upper codes, so the
+    # raised code passes the ceiling and comes down by one
+    done, printed = run(tmp_path, f"{square} * (v(vtf) - {v0_pin})^2", v_tt, dq=-0.10)
+    assert done.returncode == 0, done.stdout[-2000:]
+    plain, _ = expected(square, v_tt, v0_pin)
+    code, (vtune, proxy) = expected(square, v_tt, v0_pin, dq=-0.10)
+    assert code > plain
+    assert printed["ct_raised"] == 1
+    assert printed["ct_code"] == code
+    assert printed["vtune_f"] == pytest.approx(vtune, abs=2e-3)
+    assert printed["dq_v"] == pytest.approx(-0.10, abs=5e-3)
+    assert ("lowered" in done.stdout) == (v0_pin != V0)
+
+
+def test_a_low_source_gate_voltage_raises_the_code(tmp_path):
+    const = constants()
+    vcm = 1.60 - const["ct_vsg_floor"] + 0.02
+    done, printed = run(tmp_path, f"20e-3 * (v(vtf) - {V0})^2", 1.60, vcm=vcm)
+    assert done.returncode == 0, done.stdout[-2000:]
+    code, (vtune, _) = expected(20e-3, 1.60, vcm=vcm)
+    assert code > expected(20e-3, 1.60)[0]
+    assert printed["ct_raised"] == 1
+    assert printed["ct_code"] == code
+    assert printed["vtune_f"] == pytest.approx(vtune, abs=2e-3)
+
+
+def test_a_dq_just_above_the_floor_keeps_the_code(tmp_path):
+    const = constants()
+    done, printed = run(tmp_path, f"20e-3 * (v(vtf) - {V0})^2", 1.60, dq=const["ct_dq_floor"] + 0.01)
+    assert done.returncode == 0, done.stdout[-2000:]
+    assert printed["ct_raised"] == 0
+    assert printed["ct_code"] == expected(20e-3, 1.60)[0]
 
 
 def test_a_pin_current_that_does_not_rise_fails(tmp_path):

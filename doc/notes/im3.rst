@@ -328,6 +328,75 @@ widens the margin, so the corner meets -32 dBc from about code 6 (1.88 V), where
 not take it, because fs_hot's proxy is the highest of the five corners (1.60 mA per step against
 tt's 1.18) and its VTUNE_F passes its threshold on code 4.
 
+Code raise for a fast PMOS
+--------------------------
+The search now raises the code by two, within the ceiling of step 0's prediction, when the
+first pass marks a fast PMOS. Two readings do that, both free in the search: VTUNE_Q minus
+VTUNE_F from the first step 2 below -0.03 V, and VTUNE_F minus VCM (the PMOS source-gate voltage
+at the trip point, VCM from the replica inverter) below 0.69 V at the first step 1's answer. If
+the raised code then tunes VTUNE_F past 1.93 V, the code comes down by one and A is tuned again.
+The table gives both readings at the code of the unchanged rule, from filter_ac and filter_im3
+runs of ``signoff sim`` on extra corners beside the five (fs, tt and ff at other temperatures
+and supplies) on the extracted resonator, before the raise was added and after it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dq
+     - VTUNE_F - VCM
+     - Code, VTUNE_F
+     - IM3 without the raise
+     - Code, VTUNE_F, IM3 with it
+   * - tt, 27 C
+     - +0.021 V
+     - 0.717 V
+     - 3, 1.552 V
+     - -33.5 dBc
+     - not raised
+   * - tt, 85 C, 1.62 V
+     - -0.017 V
+     - 0.721 V
+     - 3, 1.602 V
+     - -33.2 dBc
+     - not raised
+   * - fs, -20 C, 1.98 V
+     - +0.015 V
+     - 0.702 V
+     - 6, 1.640 V
+     - -33.2 dBc
+     - not raised
+   * - fs, 27 C, 1.8 V
+     - -0.016 V
+     - 0.624 V
+     - 3, 1.530 V
+     - -30.4 dBc
+     - 5, 1.736 V, -33.2 dBc
+   * - fs, 55 C, 1.98 V
+     - -0.053 V
+     -
+     - 4
+     -
+     - 6, 1.769 V, -32.7 dBc
+   * - fs_hot
+     - -0.103 V
+     - 0.646 V
+     - 4, 1.609 V
+     - -30.2 dBc
+     - 6, 1.836 V, -32.4 dBc
+   * - ff, 85 C, 1.62 V
+     - -0.073 V
+     - 0.685 V
+     - 5, 1.557 V
+     - -31.2 dBc
+     - 7, 1.763 V, -33.4 dBc
+
+dq alone misses fs at 27 C, and the source-gate voltage alone would put ff at 85 C 5 mV from
+its floor, so either one raises the code. At tt the source-gate voltage of the 20 mismatch samples
+of the CI run before this change lies between 0.710 and 0.716 V, 20 mV above the floor, and their
+dq between +0.017 and +0.023 V. A tt part that were raised would lose nothing but power. The raise
+leaves dq itself near -0.1 V at fs_hot, so the row tune_dq stays missed there.
+
 Status
 ------
 The row im3 is met at tt, ss_hot, ff_cold and sf_cold and missed at fs_hot, -30.2 dBc against

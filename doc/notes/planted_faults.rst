@@ -106,9 +106,9 @@ judged and so not as a caught fault. measure.peak now prints its figures and lea
 the rows, and fails only when no peak can be read (the largest level at an end of the sweep, a
 curvature that is not negative, or a level with no dB value). The fault entry detector_unbiased
 is judged by row detector_level, whose bench runs the schematic detector and bias block alone in
-about 3 s a corner, and ``signoff sim signoff/ladder_bpf.toml detector --corner
-tt,ss_hot,ff_cold,sf_cold,fs_hot -j 2`` gave a level_small_mv of 2.13 mV (fs_hot) to 3.71 mV
-(sf_cold) without the patch and -0.031 to -0.022 mV on a clone with it applied.
+about 3 s a corner. ``signoff sim signoff/ladder_bpf.toml detector --corner
+tt,ss_hot,ff_cold,sf_cold,fs_hot -j 2`` gave a level_large_mv of 5.26 mV (fs_hot) to 8.96 mV
+(sf_cold) without the patch, and -0.017 to -0.012 mV on a clone with it applied.
 
 The other detector slip, DETP and DETN swapped at xdet, makes every level negative. The largest
 level then lies at the end of the sweep, and measure.peak stops before it prints a figure, so the

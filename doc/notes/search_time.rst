@@ -94,3 +94,21 @@ deck one operating point at 1.5 V took 15.5 s on code 3 and 44.5 s on code 7, an
 trim banks removed or with their switches narrowed to w = 4 um. Raising itl1 to 1000 made it slower
 (127 s on code 7). Narrowing the switches alone removes the stepping, so their width in a single
 finger (40 to 160 um) is the likely cause.
+
+Operating point beside the AC analysis
+--------------------------------------
+The CI run of commit 1dd71db took 2810 s, and the search made up about a third of the CPU time of
+the specification's benches. Every trial solved its operating point twice, once for the
+common-mode check and once more inside the AC analysis, and the nodesets on the trim banks' inner
+nodes doubled the time of each (note "Trim switches in simulation"). The faults check took 825 to
+964 s, nearly all of it the detector fault's five test_mode runs on two of signoff's slots.
+
+The search now sets ngspice's keepopinfo option, which keeps the AC analysis's own operating point
+as the plot before it, and checks the common modes there, so a trial solves one operating point.
+The narrow windows of the second pass start regula falsi from their ends, and a step stops once
+two regula falsi points lie within 20 uV. filter_ac at tt and fs_hot found the same pins to
+0.1 mV and the same fc and bandwidth to 1 kHz as before. test_mode reads the detector's level with
+no tone from an operating point rather than a transient, because with no tone the circuit rests
+there (peak 6.884 mV, edge 7.274 dB and peak frequency 49.879 MHz at tt against 6.882 mV, 7.279 dB
+and 49.881 MHz before). The detector fault is judged by a block bench of the detector alone
+(row detector_level, about 3 s a corner), and test_mode keeps its own rows.

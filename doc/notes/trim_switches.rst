@@ -35,3 +35,14 @@ VSS with .nodeset, under the flat names of the extracted netlist (xdut.xa.xt1_t0
 does the same for its two schematic banks beside the filter. A run of the schematic resonator
 (``--schematic``) has other names, so ngspice ignores those nodesets with a warning and falls back
 to gmin stepping at ff_cold.
+
+Nodesets on the extracted banks
+-------------------------------
+With the switches drawn as wide fingers, the extracted filter no longer needs the nodesets on the
+banks' inner nodes. A scratch deck of the filter with its pins near the tuned point converged
+directly at the five corners, on code 7 and on code 0, with the short pins asserted and released,
+to the same operating point with and without them. The nodesets doubled the time of each
+operating point (at ff_cold on code 7, 0.47 s against 0.24 s), so the filter decks and
+resonator_alone no longer set them. filter_ac keeps them on its two schematic banks beside the
+filter, whose single-finger switches still need them (one operating point at ff_cold took 33 s of
+gmin stepping without them, 0.37 s with them).

@@ -98,13 +98,21 @@ has chosen the capacitor trim code.
 2. The shorts are released and dq is searched over -0.20 to +0.20 V until the filter's gain at
    50 MHz, from the input units' gates to the output, is -6.02 dB.
 
+After the first pass of step 2 a fast PMOS raises the code by two, within 1.93 V of predicted
+VTUNE_F. It is marked by dq below -0.03 V or by VTUNE_F minus VCM (the PMOS source-gate voltage at
+the trip point) below 0.69 V, and its two-tone products need more overdrive than the proxy asks for
+(note "Two-tone intermodulation"). Steps 1 and 2 then run again at the raised code, and if
+VTUNE_F lands above 1.93 V the code comes down by one and step 1 runs once more.
+
 Steps 1 and 2 run a second time from a bracket of 50 mV around the first answer. Each step checks
 that its target is bracketed, halves the bracket a few times and then closes in by regula falsi with
-the Illinois rule, 33 trials and two operating points in all, or 43 trials when the code changes.
-Every trial starts its operating point from a latched common mode and checks every node's common
-mode against VCM. A negative group delay counts as too little loss, and the final setting must show
-a positive group delay for A alone and for the filter. Every tuned bench prints ct_code, vtune_f,
-vtune_q, dq_v (VTUNE_Q - VTUNE_F) and ct_proxy, the proxy at the final setting.
+the Illinois rule, until two points lie within 20 uV, about 32 trials and two operating points in
+all, about 42 trials when the code changes and about 60 when it is raised. Every trial reads its
+operating point from its AC analysis (ngspice's keepopinfo), starts it from a latched common mode
+and checks every node's common mode against VCM. A negative group delay counts as too little loss,
+and the final setting must show a positive group delay for A alone and for the filter. Every tuned
+bench prints ct_code, ct_raised, vtune_f, vtune_q, dq_v (VTUNE_Q - VTUNE_F), ct_vsg_v (VTUNE_F -
+VCM at the first pass) and ct_proxy, the proxy at the final setting.
 
 The search is benches/tune.inc. The filter benches include it through benches/filter_tune.inc,
 which names their nodes and sources, and resonator_alone names its own and targets unity gain in
