@@ -43,12 +43,11 @@ search and chooses its own trim code.
 
 Results
 -------
-The benches of ``make crossings`` (the same ``signoff sim`` command, at five runs at a time) in the
-working tree of commit 1dd71db, the design with the capacitor trim, with the extracted resonator in
-every filter bench (the other blocks as schematics) and no mismatch samples. It took about 20
-minutes. Every row of the specification was met at every crossing except im3 at ff_hot, and the
-project row tune_dq was missed at ff_hot as well. Both pins keep 50 mV from their ends at every
-crossing.
+The benches of ``make crossings`` (the same ``signoff sim`` command, at four runs at a time) in the
+working tree of commit fa6a23d, the design with the capacitor trim and the code raise for a fast
+PMOS, with the extracted resonator in every filter bench (the other blocks as schematics) and no
+mismatch samples. Every row of the specification was met at every crossing, and the project row
+tune_dq was missed at ff_hot. Both pins keep 50 mV from their ends at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -60,32 +59,32 @@ crossing.
      - ff_cold_highpass
    * - trim code (filter_ac, filter_im3)
      - 3
-     - 5
+     - 7 (raised from 5)
      - 2
      - 4
    * - VTUNE_F (filter_ac)
      - 1.754 V
-     - 1.557 V
-     - 1.555 V
+     - 1.763 V
+     - 1.554 V
      - 1.537 V
    * - VTUNE_Q (filter_ac)
      - 1.795 V
-     - 1.484 V
+     - 1.680 V
      - 1.574 V
      - 1.553 V
    * - VTUNE_Q - VTUNE_F
      - +0.041 V
-     - -0.073 V (tune_dq missed)
+     - -0.084 V (tune_dq missed)
      - +0.019 V
      - +0.016 V
    * - IM3 (filter_im3)
      - -35.1 dBc
-     - -31.2 dBc (missed)
+     - -33.4 dBc
      - -33.6 dBc
      - -32.7 dBc
    * - noise (filter_noise)
      - 183 uV
-     - 219 uV
+     - 200 uV
      - 263 uV
      - 173 uV
    * - fc
@@ -110,7 +109,7 @@ crossing.
      - 39.5, 34.1 dB
    * - resonator f0, Q
      - 50.00 MHz, 9.87
-     - 50.00 MHz, 10.01
+     - 50.00 MHz, 9.97
      - 50.00 MHz, 10.03
      - 50.00 MHz, 10.08
    * - test_mode peak
@@ -120,12 +119,12 @@ crossing.
      - 49.87 MHz
    * - trim loss at the top code
      - 2.7%
-     - 1.9%
+     - 1.6%
      - 3.1%
      - 1.4%
    * - integrator phase
      - 0.57 mrad
-     - 0.32 mrad
+     - 0.16 mrad
      - 0.33 mrad
      - 0.14 mrad
    * - pin_grid worst common mode
@@ -139,5 +138,6 @@ crossing.
      - 123 ohm
      - 16 ohm
 
-ff_hot is the fast PMOS at 85 C again, as at fs_hot (note "Two-tone intermodulation"): its proxy
-takes it to code 5, where VTUNE_F is 1.557 V, and the products stay 0.8 dB above the limit.
+ff_hot is the fast PMOS at 85 C again, as at fs_hot (note "Two-tone intermodulation"). Its
+proxy takes it to code 5 (VTUNE_F 1.557 V, -31.2 dBc in the run of commit 1dd71db), and its
+VTUNE_Q minus VTUNE_F of -0.073 V there raises it to code 7, where the products meet the limit.

@@ -214,8 +214,8 @@ filter needs, and the test switch is simulated on its own as a schematic. The mo
 the Python model of the filter, on block parameters taken at the same tuning, with the extracted
 filter. A missed row stands in the open items of the sign-off with its reason, except
 the stretch row, which gates nothing. The note "Two-tone intermodulation" covers IM3 and the note "Tuning margin" covers the margins of
-the tuning pins. IM3 is met at tt, ss_hot, ff_cold and sf_cold and missed at fs_hot, the fast PMOS
-at 85 C, which meets it only from about code 6, above the code that the search chooses.
+the tuning pins. IM3 is met at the five corners. fs_hot, the fast PMOS at 85 C, meets it on the
+code that the search raises it to (code 6 in place of 4).
 
 IM3, trim code and pins at the crossings that the specification's ranges allow, from the crossings
 record of the same design (outside CI, extracted resonator):
@@ -232,12 +232,12 @@ record of the same design (outside CI, extracted resonator):
      - 1.754, 1.795 V
      - -35.1 dBc
    * - ff, 85 C, 1.62 V, low passives
-     - 5
-     - 1.557, 1.484 V
-     - -31.2 dBc (missed)
+     - 7 (raised from 5)
+     - 1.763, 1.680 V
+     - -33.4 dBc
    * - ss, 85 C, 1.62 V, low passives
      - 2
-     - 1.555, 1.574 V
+     - 1.554, 1.574 V
      - -33.6 dBc
    * - ff, -20 C, 1.98 V, high passives
      - 4
@@ -252,7 +252,8 @@ Power
 Power is taken from a transient of the whole filter after its tuning, from VDD and both tuning
 pins. The specification sets its limit at the typical corner only. The fast and cold corners take
 the upper trim codes and tune VTUNE_F above tt's, and every finger's current rises with it, so the
-supply must be sized for the largest figure in the table. The table also gives the trim code and
+supply must be sized for the largest figure in the table. The largest is at fs_hot, whose raised
+code draws about 22 mA from VTUNE_F. The table also gives the trim code and
 both pins that each corner's search found.
 
 .. include:: datasheet_power.rst

@@ -211,10 +211,10 @@ resonator after that.
      - Serious
      - A three-bit capacitor trim on every node pair (cells/cap_trim.spice), the code chosen by the
        search from an overdrive proxy, and a finger of nfet 0.70 um and pfet 1.75 um. In the CI
-       run of commit 1dd71db (extracted resonator) IM3 is -33.5 dBc at tt (code 3), -34.5 at
-       ss_hot (code 1), -33.8 at ff_cold (code 7) and -34.6 at sf_cold (code 4), and -30.2 dBc at
-       fs_hot (code 4), which stays in the pending list with -31.2 dBc at ff, 85 C, 1.62 V (note
-       "Two-tone intermodulation", record "Crossings").
+       run of commit fa6a23d (extracted resonator) IM3 is -33.5 dBc at tt (code 3), -34.5 at
+       ss_hot (code 1), -33.8 at ff_cold (code 7), -34.6 at sf_cold (code 4) and -32.4 dBc at
+       fs_hot, raised from code 4 (-30.2 dBc in the run of commit 1dd71db) to code 6 (cases E1 to
+       E3, note "Two-tone intermodulation", record "Crossings").
      - row im3 (filter_im3 at the five corners), ct_code printed by every tuned bench.
    * - R18
      - A trim that only adds capacitance cannot hold tt and ss_hot inside the pins.
@@ -292,8 +292,9 @@ resonator after that.
      - Major
      - Runs at fs 27 C, fs 55 C, fs -20 C, tt 85 C and ff 85 C (note "Two-tone intermodulation")
        found fs at 27 C failing (-30.4 dBc) with dq at -0.016 V. The floor moved to -0.03 V, and a
-       second reading, VTUNE_F minus VCM below 0.69 V, raises the code too. At tt the 20 samples'
-       dq spread is 5 mV and their VTUNE_F minus VCM lies 20 mV above its floor.
+       second reading, VTUNE_F minus VCM below 0.69 V, raises the code too. In the CI run of
+       commit fa6a23d the 20 samples at tt read dq of +0.017 to +0.023 V and VTUNE_F minus VCM of
+       0.709 to 0.727 V, and none was raised.
      - row im3 at the five corners, filter_im3 at the extra corners, tests/test_tune.py.
    * - E2
      - The raise leaves fs_hot about 0.7 dB inside the limit, and the ff 85 C crossing at the top

@@ -10,7 +10,7 @@ filter's own search found at the same corner.
 Agreement at the five corners
 -----------------------------
 
-From the model bench of the CI run of commit 1dd71db (``.ci/run`` from a fresh clone).
+From the model bench of the CI run of commit fa6a23d (``.ci/run`` from a fresh clone).
 
 .. list-table::
    :header-rows: 1
@@ -24,18 +24,18 @@ From the model bench of the CI run of commit 1dd71db (``.ci/run`` from a fresh c
      - IM3, transistors and model
    * - tt
      - 3
-     - 49.98, 50.00 MHz
-     - 0.034
+     - 49.98, 49.99 MHz
+     - 0.031
      - 4.933, 4.942 MHz
      - 211.6, 211.6 uV
      - -33.5, -34.1 dBc
    * - ss_hot
      - 1
-     - 49.98, 50.06 MHz
-     - 0.146
-     - 4.922, 4.937 MHz
-     - 254.1, 254.1 uV
-     - -34.5, -34.6 dBc
+     - 49.98, 50.03 MHz
+     - 0.086
+     - 4.921, 4.934 MHz
+     - 254.2, 254.2 uV
+     - -34.5, -34.7 dBc
    * - ff_cold
      - 7
      - 49.98, 49.97 MHz
@@ -47,21 +47,22 @@ From the model bench of the CI run of commit 1dd71db (``.ci/run`` from a fresh c
      - 4
      - 49.98, 50.02 MHz
      - 0.069
-     - 4.939, 4.953 MHz
-     - 173.1, 173.0 uV
+     - 4.939, 4.954 MHz
+     - 173.1, 173.1 uV
      - -34.6, -34.6 dBc
    * - fs_hot
-     - 4
-     - 49.97, 49.96 MHz
-     - 0.014
-     - 4.914, 4.922 MHz
-     - 230.0, 228.9 uV
-     - -30.2, -30.2 dBc
+     - 6 (raised from 4)
+     - 49.97, 49.97 MHz
+     - 0.002
+     - 4.919, 4.929 MHz
+     - 208.8, 207.8 uV
+     - -32.4, -32.7 dBc
 
-The centre frequency agrees within 0.15%, the bandwidth within 0.3% and the noise within 0.5%. IM3
+The centre frequency agrees within 0.09%, the bandwidth within 0.3% and the noise within 0.5%. IM3
 agrees within 0.6 dB at every corner. Before the trim the model was up to 5.6 dB better than the
 transistors at ff_cold, where the common-mode path led; with every corner near tt's overdrive that
-path is small, and the model's differential cubic terms carry the products.
+path is small, and the model's differential cubic terms carry the products. The CI run of commit
+1dd71db, before the code raise, gave -30.2 dBc on both at fs_hot on code 4.
 
 IM3 against tone amplitude
 --------------------------
@@ -69,7 +70,7 @@ IM3 against tone amplitude
 ``make model-records RUN=...`` on the parameters of the same run writes build/records/im3_CORNER.csv
 (10 to 200 mV peak per tone). The model's products rise by 40 dB a decade, since it takes one
 Volterra step. The model reaches the specification's -32 dBc at 113 mV (tt), 117 mV (ss_hot),
-115 mV (ff_cold), 116 mV (sf_cold) and 90 mV (fs_hot) per tone. The datasheet's IM3 curve draws
+115 mV (ff_cold), 116 mV (sf_cold) and 104 mV (fs_hot) per tone. The datasheet's IM3 curve draws
 these lines with the transistor points of filter_im3 at 100 mV. No transistor run at other
 amplitudes was made.
 

@@ -17,6 +17,7 @@ SOURCES = {
     "pin_grid": "extracted resonator",
     "ota": "schematic blocks, extracted resonator",
     "switch": "schematic",
+    "detector": "schematic",
     "model": "model against extracted resonator",
 }
 

@@ -350,19 +350,19 @@ and supplies) on the extracted resonator, before the raise was added and after i
      - Code, VTUNE_F, IM3 with it
    * - tt, 27 C
      - +0.021 V
-     - 0.717 V
+     - 0.716 V
      - 3, 1.552 V
      - -33.5 dBc
      - not raised
    * - tt, 85 C, 1.62 V
      - -0.017 V
-     - 0.721 V
+     - 0.719 V
      - 3, 1.602 V
      - -33.2 dBc
      - not raised
    * - fs, -20 C, 1.98 V
      - +0.015 V
-     - 0.702 V
+     - 0.703 V
      - 6, 1.640 V
      - -33.2 dBc
      - not raised
@@ -374,9 +374,9 @@ and supplies) on the extracted resonator, before the raise was added and after i
      - 5, 1.736 V, -33.2 dBc
    * - fs, 55 C, 1.98 V
      - -0.053 V
-     -
+     - 0.635 V
      - 4
-     -
+     - not run
      - 6, 1.769 V, -32.7 dBc
    * - fs_hot
      - -0.103 V
@@ -392,15 +392,15 @@ and supplies) on the extracted resonator, before the raise was added and after i
      - 7, 1.763 V, -33.4 dBc
 
 dq alone misses fs at 27 C, and the source-gate voltage alone would put ff at 85 C 5 mV from
-its floor, so either one raises the code. At tt the source-gate voltage of the 20 mismatch samples
-of the CI run before this change lies between 0.710 and 0.716 V, 20 mV above the floor, and their
-dq between +0.017 and +0.023 V. A tt part that were raised would lose nothing but power. The raise
-leaves dq itself near -0.1 V at fs_hot, so the row tune_dq stays missed there.
+its floor, so either one raises the code. In the CI run of commit fa6a23d the 20 mismatch samples
+at tt read a source-gate voltage of 0.709 to 0.727 V, at least 19 mV above the floor, and dq of
++0.017 to +0.023 V, and none was raised. A tt part that were raised would lose nothing but power.
+The raise leaves dq itself near -0.1 V at fs_hot, so the row tune_dq stays missed there, and it
+costs power where the specification sets none (fs_hot 50.8 mW against 30.3 mW on code 4). IM3
+under mismatch at fs_hot was not run.
 
 Status
 ------
-The row im3 is met at tt, ss_hot, ff_cold and sf_cold and missed at fs_hot, -30.2 dBc against
--32 dBc in the CI run, and stays in the pending list with that figure. Meeting it at fs_hot needs a code rule
-that sends the fast PMOS at 85 C about two codes higher than tt's thresholds do (for example on the
-node common mode against VTUNE_F), which changes the plan's code rule and needs its own review, and
-costs power at fs_hot only, where the specification sets none.
+The row im3 is met at the five corners in the CI run of commit fa6a23d: -33.5 dBc at tt, -34.5 at
+ss_hot, -33.8 at ff_cold, -34.6 at sf_cold and -32.4 dBc at fs_hot on the raised code 6, and at
+the four crossings (record "Crossings"). fs_hot keeps the least margin, 0.4 dB.

@@ -112,3 +112,8 @@ no tone from an operating point rather than a transient, because with no tone th
 there (peak 6.884 mV, edge 7.274 dB and peak frequency 49.879 MHz at tt against 6.882 mV, 7.279 dB
 and 49.881 MHz before). The detector fault is judged by a block bench of the detector alone
 (row detector_level, about 3 s a corner), and test_mode keeps its own rows.
+The CI run of commit fa6a23d took 1610 s: 1422 s for the specification's benches and 136 s for
+the faults check. filter_ac took 65 s a run on average against 118 s, and filter_noise 53 s
+against 82 s, eight runs at once on the machine. The transient benches kept their times (filter_tran
+444 s, filter_im3 347 s, test_mode 345 s and filter_step 303 s a corner on average), so they now set
+the length of the run.

@@ -52,7 +52,7 @@ extracted node capacitance and the tuning.
 
 ![resonator layout](doc/resonator_layout.png)
 
-signoff/resonator.toml judges the drawn resonator on its own. In the CI run of commit 1dd71db it
+signoff/resonator.toml judges the drawn resonator on its own. In the CI run of commit fa6a23d it
 gave SIGNOFF PASS:
 
 | check | result |
@@ -60,7 +60,7 @@ gave SIGNOFF PASS:
 | drc | no violation in the kit's KLayout deck or Magic's full rules |
 | lvs | match with cells/resonator.spice, nauta_ota.spice, cap_trim.spice and finger.spice |
 | pex | 4607 fF of wiring capacitance, 53,477 um2 |
-| tune_f_alone | VTUNE_F 1.552 V (tt) to 1.735 V (sf_cold), limit 1.30 to 1.98 V (extracted) |
+| tune_f_alone | VTUNE_F 1.552 V (tt) to 1.835 V (fs_hot, raised code), limit 1.30 to 1.98 V (extracted) |
 | faults | the uncrossed return integrator (tests/faults/uncrossed_return.patch) fails LVS |
 
 ## Ports
@@ -122,38 +122,38 @@ blocks beside the filter on VTUNE_F reads the filter's current through an ammete
 
 ## Results
 
-Figures from the CI run (`.ci/run` from a fresh clone of commit 1dd71db, with an empty HOME and a
+Figures from the CI run (`.ci/run` from a fresh clone of commit fa6a23d, with an empty HOME and a
 read-only copy of the shared documents beside it), which runs `signoff run` on
 signoff/ladder_bpf.toml and signoff/resonator.toml. Every filter bench simulates the extracted
 resonator with its trim banks (capacitance only) and the schematics of the other blocks, at the
 five corners of the locked limits and over 20 mismatch samples at tt, each after its own tuning
 search and code choice. signoff prints these rows as met "on the schematic", but the cells of every
 filter deck of the run begin with the resonator as extracted by Magic. The verdicts were SIGNOFF
-OPEN for ladder_bpf (37 of 39 specification items; both misses stand in signoff/pending, so the
-filter is not signed off) and SIGNOFF PASS for the resonator. The [datasheet](doc/datasheet.rst)
+OPEN for ladder_bpf (40 of 41 specification items; the miss, the project row tune_dq, stands in
+signoff/pending, so the filter is not signed off) and SIGNOFF PASS for the resonator. The [datasheet](doc/datasheet.rst)
 gives every row of the same run with its typical value.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | resonator_f0 | 49 to 51 MHz | 49.999 MHz | ff_cold | met (extracted) |
 | fc | 48.5 to 51.5 MHz | 49.97 MHz | fs_hot | met |
-| bw | 4.25 to 5.75 MHz | 4.91 MHz | fs_hot | met |
+| bw | 4.25 to 5.75 MHz | 4.92 MHz | fs_hot | met |
 | ripple | at most 1.5 dB | 0.00 dB | every corner | met |
 | bw_mismatch | 4.25 to 5.75 MHz | 4.85 MHz | tt, sample 19 | met |
 | ripple_mismatch | at most 1.5 dB | 0.032 dB | tt, sample 11 | met |
 | atten_40 | at least 28 dB | 39.4 dB | ff_cold | met |
 | atten_60 | at least 28 dB | 34.1 dB | sf_cold | met |
-| im3 | at most -32 dBc | -30.2 dBc | fs_hot | missed at fs_hot only (pending) |
-| im3_stretch | at most -40 dBc | -30.2 dBc | fs_hot | missed (stretch) |
+| im3 | at most -32 dBc | -32.4 dBc | fs_hot | met |
+| im3_stretch | at most -40 dBc | -32.4 dBc | fs_hot | missed (stretch) |
 | noise | at most 550 uV | 254 uV | ss_hot | met |
 | power | at most 24 mW at tt | 21.8 mW | tt | met |
-| test_peak | 48.5 to 51.5 MHz | 49.87 MHz | sf_cold | met |
-| model_fc | at most 1% at tt | 0.034% | tt | met (model against extracted resonator) |
-| tune_f | 1.30 to 1.98 V | 1.735 V | sf_cold | met |
-| tune_q | 1.30 to 1.98 V | 1.505 V | fs_hot | met |
-| function_tt | -7 to -5 dB at tt | -6.14 dB | tt | met |
-| function | at least 28 dB | 33.9 dB | ss_hot | met |
-| startup | at most 1 dB | 0.23 dB | fs_hot | met |
+| test_peak | 48.5 to 51.5 MHz | 49.86 MHz | sf_cold | met |
+| model_fc | at most 1% at tt | 0.031% | tt | met (model against extracted resonator) |
+| tune_f | 1.30 to 1.98 V | 1.836 V | fs_hot | met |
+| tune_q | 1.30 to 1.98 V | 1.771 V | sf_cold | met |
+| function_tt | -7 to -5 dB at tt | -6.13 dB | tt | met |
+| function | at least 28 dB | 34.0 dB | ss_hot | met |
+| startup | at most 1 dB | 0.20 dB | fs_hot | met |
 | stability | at most -40 dB | -48.7 dB | fs_hot | met |
 
 The code, the pins, IM3 and power at each corner (power is limited at tt only):
@@ -161,14 +161,16 @@ The code, the pins, IM3 and power at each corner (power is limited at tt only):
 | corner | code | VTUNE_F | VTUNE_Q | IM3 | power |
 |---|---|---|---|---|---|
 | tt | 3 | 1.552 V | 1.573 V | -33.5 dBc | 21.8 mW |
-| ss_hot | 1 | 1.603 V | 1.620 V | -34.5 dBc | 20.6 mW |
+| ss_hot | 1 | 1.603 V | 1.620 V | -34.5 dBc | 20.5 mW |
 | ff_cold | 7 | 1.585 V | 1.603 V | -33.8 dBc | 30.7 mW |
 | sf_cold | 4 | 1.735 V | 1.771 V | -34.6 dBc | 28.7 mW |
-| fs_hot | 4 | 1.609 V | 1.505 V | -30.2 dBc | 30.3 mW |
+| fs_hot | 6 (raised from 4) | 1.836 V | 1.729 V | -32.4 dBc | 50.8 mW |
 
-fs_hot meets -32 dBc only from about code 6 (-32.7 dBc at VTUNE_F 1.876 V in a scratch run), which
-the code rule does not choose. The note "Two-tone intermodulation" gives the analysis and the
-scratch runs at fs_hot.
+fs_hot takes code 4 by the proxy rule and is raised to code 6, because its dq (-0.103 V) and its
+VTUNE_F minus VCM (0.646 V) both mark the fast PMOS. On code 4 it gave -30.2 dBc in the CI run of
+commit 1dd71db. The raise costs power there, 50.8 mW with 22 mA into VTUNE_F, where the
+specification sets none. The note "Two-tone intermodulation" gives the analysis and the runs at
+other temperatures.
 
 ![filter_ac response at the five corners](doc/datasheet_response.png)
 
@@ -179,14 +181,14 @@ Project rows of the same run:
 | group_delay | at least 60 ns | 128.1 ns | ff_cold | met |
 | group_delay_mismatch | at least 60 ns | 127.3 ns | tt, sample 14 | met |
 | tune_f_mismatch, tune_q_mismatch | 1.30 to 1.98 V | 1.549 V, 1.569 V | tt, sample 10 | met |
-| tune_f_margin | 1.35 to 1.93 V | 1.735 V | sf_cold | met |
-| tune_q_margin | 1.35 to 1.93 V | 1.505 V | fs_hot | met |
-| tune_dq | -0.05 to 0.05 V | -0.103 V | fs_hot | missed at fs_hot only (pending) |
+| tune_f_margin | 1.35 to 1.93 V | 1.836 V | fs_hot | met |
+| tune_q_margin | 1.35 to 1.93 V | 1.771 V | sf_cold | met |
+| tune_dq | -0.05 to 0.05 V | -0.106 V | fs_hot | missed at fs_hot only (pending) |
 | trim_loss | at most 5% | 4.71% | ss_hot | met (schematic bank beside the extracted filter) |
-| resonator_tune_f, resonator_tune_q | 1.30 to 1.98 V | 1.735 V, 1.505 V | sf_cold, fs_hot | met |
+| resonator_tune_f, resonator_tune_q | 1.30 to 1.98 V | 1.836 V, 1.771 V | fs_hot, sf_cold | met |
 | resonator_q | 8.5 to 11.5 | 10.08 | tt | met |
-| test_peak_level | at least 2 mV | 4.8 mV | fs_hot | met |
-| test_edge | at least 2 dB | 7.0 dB | fs_hot | met |
+| test_peak_level | at least 2 mV | 4.7 mV | fs_hot | met |
+| test_edge | at least 2 dB | 7.1 dB | fs_hot | met |
 | sink_headroom | at least 0.40 V | 0.83 V | sf_cold | met |
 | unit_ratio | 19 to 21 | 20.0 | every corner | met |
 | unit_ratio_mismatch | 19 to 21 | 20.76 | tt, sample 10 | met |
@@ -194,7 +196,9 @@ Project rows of the same run:
 | pin_square_latch | at most 0.25 V | 0.161 V | sf_cold | met |
 | pin_square_wells | at least 0 V | 0.19 V | fs_hot | met |
 | switch_ron | at most 200 ohm | 139 ohm | sf_cold | met |
-| model_fc_corners | at most 1% (stretch) | 0.146% | ss_hot | met |
+| model_fc_corners | at most 1% (stretch) | 0.086% | ss_hot | met |
+| detector_level | at least 2 mV | 5.26 mV | fs_hot | met (schematic detector) |
+| detector_level_mismatch | at least 2 mV | 6.81 mV | tt, sample 1 | met (schematic detector) |
 
 The three planted circuit faults were caught (faults check 3 of 3):
 
@@ -202,16 +206,16 @@ The three planted circuit faults were caught (faults check 3 of 3):
 |---|---|---|
 | cross_termination | one termination unit of resonator A wired as a cross-coupled pair | resonator_q (the Q search restores the average loss, so the filter_ac rows pass) |
 | hughes_own_phase | a Hughes capacitor on the follower of its own phase, in the schematic and the layout alike | integrator_phase |
-| detector_unbiased | the detector's sink with its gate on VSS | test_peak_level |
+| detector_unbiased | the detector's sink with its gate on VSS | detector_level (the detector bench reads -0.017 to -0.012 mV; test mode read 0.47 mV at tt before the trim) |
 
 The note "Planted faults" gives the figures with and without each slip, from the design before the
 trim.
 
-CI took 2810 s (47 minutes) on 8 cores for a fresh clone of commit 1dd71db: 1920 s for the
-specification's benches and 825 s for the faults check, against 837 s for the design before the
-trim. The extracted resonator has 518 transistors against about 440 before, and every filter bench
-tunes three of them with the code step (note "Trim switches in simulation"). CI stays under its
-120-minute limit but over its 30-minute aim.
+CI took 1610 s (27 minutes) on 8 cores for a fresh clone of commit fa6a23d: 1422 s for the
+specification's benches and 136 s for the faults check, against 2810 s (1920 s and 825 s) for
+commit 1dd71db. Each trial of the search now solves one operating point, the extracted trim banks
+carry no nodesets, and the detector fault is judged by a block bench of a few seconds (note "Time of
+the tuning search"). The four transient benches at the five corners now take most of the time.
 
 ## Model
 
@@ -228,10 +232,10 @@ tuned frequency. The model bench runs both and prints fc_err_pct and the model's
 | `make model-montecarlo` | the model bench over 20 mismatch samples at tt, then 1000 model ladders drawn from the spread of the block parameters, each tuned by the model's copy of the search |
 
 The model takes each trim bank's capacitance and loss at the code that the search found, from
-one bank measured on its own in the block bench. In the CI run of commit 1dd71db the model's
-centre frequency was within 0.15% of the transistors' at every corner (0.034% at tt), its bandwidth
+one bank measured on its own in the block bench. In the CI run of commit fa6a23d the model's
+centre frequency was within 0.09% of the transistors' at every corner (0.031% at tt), its bandwidth
 within 0.3%, its noise within 0.5% and its IM3 within 0.6 dB of the transistors' (-34.1 against
--33.5 dBc at tt, -30.2 against -30.2 dBc at fs_hot). The record of tuned model ladders under
+-33.5 dBc at tt, -32.7 against -32.4 dBc at fs_hot). The record of tuned model ladders under
 mismatch is in the note "Model records".
 
 Other records outside CI:
