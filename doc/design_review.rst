@@ -300,9 +300,10 @@ resonator after that.
      - The raise leaves fs_hot about 0.7 dB inside the limit, and the ff 85 C crossing at the top
        code, where the trim's loss is largest, was not measured.
      - Major
-     - Measured with the raise: fs_hot on code 6 at -32.4 dBc, ff 85 C on code 7 at -33.4 dBc with
-       VTUNE_Q minus VTUNE_F at -0.084 V. IM3 under mismatch at fs_hot was not run.
-     - row im3 at fs_hot, record "Crossings".
+     - Measured with the raise: fs_hot on code 6 at -32.4 dBc, and -32.29 to -32.59 dBc over five
+       mismatch samples there, ff 85 C on code 7 at -33.4 dBc with VTUNE_Q minus VTUNE_F at
+       -0.084 V. The margin at fs_hot stays thin.
+     - row im3 at fs_hot, filter_im3 at fs_hot over five samples, record "Crossings".
    * - E3
      - The raised code comes from step 0's square-law fit, which underestimates VTUNE_F at the
        upper codes, so a raise could land past 1.93 V.

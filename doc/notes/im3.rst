@@ -396,11 +396,13 @@ its floor, so either one raises the code. In the CI run of commit fa6a23d the 20
 at tt read a source-gate voltage of 0.709 to 0.727 V, at least 19 mV above the floor, and dq of
 +0.017 to +0.023 V, and none was raised. A tt part that were raised would lose nothing but power.
 The raise leaves dq itself near -0.1 V at fs_hot, so the row tune_dq stays missed there, and it
-costs power where the specification sets none (fs_hot 50.8 mW against 30.3 mW on code 4). IM3
-under mismatch at fs_hot was not run.
+costs power where the specification sets none (fs_hot 50.8 mW against 30.3 mW on code 4).
+``signoff sim signoff/ladder_bpf.toml filter_im3 --corner fs_hot --samples 5`` on commit 9a3ce39
+raised all five mismatch samples to code 6 and gave -32.29 to -32.59 dBc (-32.38 dBc nominal).
 
 Status
 ------
 The row im3 is met at the five corners in the CI run of commit fa6a23d: -33.5 dBc at tt, -34.5 at
 ss_hot, -33.8 at ff_cold, -34.6 at sf_cold and -32.4 dBc at fs_hot on the raised code 6, and at
-the four crossings (record "Crossings"). fs_hot keeps the least margin, 0.4 dB.
+the four crossings (record "Crossings"). fs_hot keeps the least margin, 0.4 dB nominal and 0.3 dB
+over five mismatch samples.
