@@ -130,8 +130,7 @@ foreach job 1 2 3 4 5 6 7 8 9 10
     destroy all
   end
 
-  * a fast PMOS at a hot corner needs more overdrive than the proxy shows
-  * the trials of job 4 all ran at VTUNE_F = vf
+  * raise for a fast PMOS; the trials of job 4 all ran at VTUNE_F = vf
   if $job = 5 and $tune_failed = 0
     let vsgv = $vf - $vcm_seen
     set vsg = "$&vsgv"
@@ -455,6 +454,9 @@ set x2_cm = "$&x2cm"
 let proxy = abs(i($tune_current_source)) * 1e3 / ($ct_base_steps + $ct_code)
 set ct_proxy = "$&proxy"
 destroy all
+
+* the including deck's own analyses keep no extra plots
+option keepopinfo=0
 echo "tune: VTUNE_F $vf V, VTUNE_Q $vq V, code $ct_code, worst common mode $cmerr V, group delay $gd_a s alone and $gd_f s whole"
 if $tune_failed = 0
   if $gd_a <= 0 or $gd_f <= 0 or $cmerr > 0.1

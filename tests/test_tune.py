@@ -170,6 +170,15 @@ def test_a_pin_current_that_does_not_rise_fails(tmp_path):
     assert "ct_code" not in printed
 
 
+def test_a_common_mode_away_from_vcm_fails(tmp_path):
+    # x1 and x2 sit 0.9 V below the supply named as VCM here
+    names = {**NAMES, "tune_vcm": "vdd"}
+    done, printed = run(tmp_path, f"20e-3 * (v(vtf) - {V0})^2", 1.60, names)
+    assert done.returncode != 0
+    assert "common mode" in done.stdout
+    assert "ct_code" not in printed
+
+
 def test_a_deck_without_names_fails(tmp_path):
     names = {name: value for name, value in NAMES.items() if name != "tune_current_source"}
     done, printed = run(tmp_path, f"20e-3 * (v(vtf) - {V0})^2", 1.35, names)
