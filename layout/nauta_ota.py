@@ -210,14 +210,18 @@ def interleave(first, second, count):
     return order
 
 
-def tap_strip(pen, left, right, bottom, top, kind):
+def tap_strip(pen, left, right, bottom, top, kind, vertical=False):
     pen.box("tap", left, bottom, right, top)
     implant = "psdm" if kind == "p" else "nsdm"
     pen.box(implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
     pen.box("li", left, bottom, right, top)
-    for x in centred(left + 0.12, right - 0.12, pitch=0.48):
-        pen.square("licon", x, (bottom + top) / 2, CUT)
-        pen.mcon_on_li(x, (bottom + top) / 2)
+    if vertical:
+        cuts = [((left + right) / 2, y) for y in centred(bottom + 0.12, top - 0.12, pitch=0.48)]
+    else:
+        cuts = [(x, (bottom + top) / 2) for x in centred(left + 0.12, right - 0.12, pitch=0.48)]
+    for x, y in cuts:
+        pen.square("licon", x, y, CUT)
+        pen.mcon_on_li(x, y)
 
 
 def draw_row(layout, name, order, tracks, x0, ground_tap=True):
