@@ -152,7 +152,7 @@ def gate_contact(pen, x, y, metal=True):
         pen.mcon_on_li(x, y)
 
 
-def draw_finger(pen, dummy):
+def draw_finger(pen, dummy, load=False):
     pen.box("diff", DIFF_LEFT, 0, DIFF_RIGHT, FINGER_WN)
     pen.box("diff", DIFF_LEFT, PDIFF_BOTTOM, DIFF_RIGHT, PDIFF_TOP)
 
@@ -176,6 +176,12 @@ def draw_finger(pen, dummy):
     pen.box("li", SOURCE_X - CUT / 2, PTAP[1] - 0.1, SOURCE_X + CUT / 2, high["n"])
     pen.box("li", SOURCE_X - CUT / 2, low["p"], SOURCE_X + CUT / 2, NTAP[0] + 0.1)
 
+    if load:
+        # a gate load: whole gate, each drain on its own rail
+        pen.box("poly", -GATE_HALF, -0.13, GATE_HALF, PDIFF_TOP + 0.13)
+        pen.box("li", DRAIN_X - CUT / 2, PTAP[1] - 0.1, DRAIN_X + CUT / 2, high["n"])
+        pen.box("li", DRAIN_X - CUT / 2, low["p"], DRAIN_X + CUT / 2, NTAP[0] + 0.1)
+        return
     if not dummy:
         pen.box("poly", -GATE_HALF, -0.13, GATE_HALF, PDIFF_TOP + 0.13)
         pen.box("li", DRAIN_X - CUT / 2, low["n"], DRAIN_X + CUT / 2, high["p"])
