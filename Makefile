@@ -4,6 +4,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/ladder_bpf.sim
 GDS := build/gds/resonator.gds
+LEAVES := build/gds/rectifier.gds build/gds/bias.gds build/gds/input_network.gds
 
 .PHONY: sim check test signoff pending gds layout_png datasheet im3-breakdown crossings model-records model-montecarlo clean FORCE
 
@@ -21,11 +22,14 @@ test:
 signoff: $(GDS)
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-# resonator layout, and its picture for the documents
-gds: $(GDS)
+# resonator and leaf layouts, and the resonator's picture for the documents
+gds: $(GDS) $(LEAVES)
 
 $(GDS): layout/resonator.py layout/nauta_ota.py layout/cap_trim.py
 	$(LAYOUT_PYTHON) layout/resonator.py --out $@
+
+$(LEAVES): build/gds/%.gds: layout/%.py layout/rectifier.py layout/nauta_ota.py layout/cap_trim.py
+	$(LAYOUT_PYTHON) $< --out $@
 
 layout_png: doc/resonator_layout.png
 

@@ -7,8 +7,6 @@
 xref VDD NBIAS VSS sky130_fd_pr__res_high_po w=1 l=86
 * the follower sink device, so every mirror is 1:1
 xdiode NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* est. wire, to every follower sink
-cnbias_wire NBIAS VSS 60f
 
 * common-mode replica
 * two fingers average the replica's threshold mismatch
@@ -16,7 +14,5 @@ xreplica1 VCM VCM VTUNE_F VSS finger
 xreplica2 VCM VCM VTUNE_F VSS finger
 * 2 pF decoupling
 xdecouple VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* est. wire, to the input units and dummy gates
-cvcm_wire VCM VSS 40f
 
 .ends bias

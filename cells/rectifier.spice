@@ -11,8 +11,6 @@ xneg VDD INN DETP VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=1
 xsink_p DETP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2 pF settles in about 30 ns
 xhold_p DETP VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* est. wire, to the pin
-cdetp_wire DETP VSS 50f
 
 * input common mode
 * 650 um of 0.35 um poly stays above 500 kohm at the low resistor corner
@@ -26,7 +24,5 @@ xref_p VDD MID DETN VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd
 xref_n VDD MID DETN VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsink_n DETN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold_n DETN VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* est. wire, to the pin
-cdetn_wire DETN VSS 50f
 
 .ends rectifier

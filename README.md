@@ -63,6 +63,10 @@ gave SIGNOFF PASS:
 | tune_f_alone | VTUNE_F 1.552 V (tt) to 1.835 V (fs_hot, raised code), limit 1.30 to 1.98 V (extracted) |
 | faults | the uncrossed return integrator (tests/faults/uncrossed_return.patch) fails LVS |
 
+The detector, the bias cell and the input network are drawn by layout/rectifier.py, layout/bias.py
+and layout/input_network.py, each checked on its own. The note "Detector, bias and input network
+layouts" gives their floorplans and ports.
+
 ## Ports
 
 | pin | direction | range | function |
@@ -254,8 +258,9 @@ Two commands do all the work on a fresh machine:
 | `make sim` | the main job: filter_ac and filter_tran at the typical corner through `signoff sim`, and the response as build/response.png |
 | `make check` | the project's tests, the resonator's GDS, `signoff run` on every configuration in signoff/, then the open items of signoff/pending |
 
-`make gds` writes build/gds/resonator.gds alone, and `make layout_png` redraws doc/resonator_layout.png
-from it. `make sim` and `make check` build the GDS first.
+`make gds` writes build/gds/resonator.gds and the GDS of the drawn leaf cells (rectifier, bias,
+input_network), and `make layout_png` redraws doc/resonator_layout.png from the resonator's.
+`make sim` and `make check` build the resonator's GDS first.
 
 `make datasheet RUN=folder RUN_NAME="CI run of commit ..."` redraws the datasheet's curves
 (doc/datasheet_*.png) and writes its tables (doc/datasheet_results.rst, doc/datasheet_power.rst)
