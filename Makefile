@@ -4,12 +4,12 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/ladder_bpf.sim
 GDS := build/gds/resonator.gds
-LEAVES := build/gds/rectifier.gds build/gds/bias.gds build/gds/input_network.gds
+CORE_GDS := build/gds/ladder_bpf.gds
 
 .PHONY: sim check test signoff pending gds layout_png datasheet im3-breakdown crossings model-records model-montecarlo clean FORCE
 
 # main job: filter response and transient at the typical corner
-sim: $(GDS)
+sim: $(GDS) $(CORE_GDS)
 	$(SIGNOFF) sim signoff/ladder_bpf.toml filter_ac --corner tt --samples 0
 	$(SIGNOFF) sim signoff/ladder_bpf.toml filter_tran --corner tt
 	PYTHONPATH=. $(PYTHON) tools/plot_response.py $(SIM).filter_ac --corners tt --out build/response.png
@@ -19,22 +19,25 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(GDS)
+signoff: $(GDS) $(CORE_GDS)
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-# resonator and leaf layouts, and the resonator's picture for the documents
-gds: $(GDS) $(LEAVES)
+# resonator and core layouts, and their pictures for the documents
+gds: $(GDS) $(CORE_GDS)
 
 $(GDS): layout/resonator.py layout/nauta_ota.py layout/cap_trim.py
 	$(LAYOUT_PYTHON) layout/resonator.py --out $@
 
-$(LEAVES): build/gds/%.gds: layout/%.py layout/rectifier.py layout/nauta_ota.py layout/cap_trim.py
-	$(LAYOUT_PYTHON) $< --out $@
+$(CORE_GDS): $(wildcard layout/*.py)
+	$(LAYOUT_PYTHON) layout/ladder_bpf.py --out $@
 
-layout_png: doc/resonator_layout.png
+layout_png: doc/resonator_layout.png doc/core_layout.png
 
 doc/resonator_layout.png: $(GDS) tools/layout_png.py
 	$(LAYOUT_PYTHON) tools/layout_png.py $(GDS) --out $@ --width 1600 --height 260
+
+doc/core_layout.png: $(CORE_GDS) tools/layout_png.py
+	$(LAYOUT_PYTHON) tools/layout_png.py $(CORE_GDS) --out $@ --width 900 --height 900
 
 # datasheet curves and tables from the outputs of a sign-off run
 RUN ?= build/signoff/ladder_bpf
@@ -81,13 +84,13 @@ pending:
 	@cat signoff/pending
 
 # two-tone breakdown of one integrator, outside the sign-off loop
-im3-breakdown: $(GDS)
+im3-breakdown: $(GDS) $(CORE_GDS)
 	$(SIGNOFF) sim records/im3_breakdown.toml ota_im3 --corner tt,ff_cold,fs_hot -j 3 --out build/im3_breakdown
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold,ff_hot,ss_hot_lowpass,ff_cold_highpass
 
-crossings: $(GDS)
+crossings: $(GDS) $(CORE_GDS)
 	$(SIGNOFF) sim crossings/crossings.toml filter_ac filter_im3 filter_noise resonator ota switch pin_grid test_mode \
 	  --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 
@@ -99,7 +102,7 @@ model-records:
 	$(PYTHON) -m model.records im3 --out $(RECORDS) $(MODEL_PARAMS)
 	$(PYTHON) -m model.records noise --out $(RECORDS) $(MODEL_PARAMS)
 
-model-montecarlo: $(GDS)
+model-montecarlo: $(GDS) $(CORE_GDS)
 	$(SIGNOFF) sim records/model_mismatch.toml model --corner tt --samples 20 -j 3 --out build/model_mismatch
 	$(PYTHON) -m model.records montecarlo --nominal build/model_mismatch/spec/model/tt/params.txt \
 	  --out $(RECORDS)/montecarlo.csv build/model_mismatch/spec/model/tt_sample_*/params.txt

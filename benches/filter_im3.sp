@@ -22,13 +22,13 @@ cldn outn 0 100f
 .control
 * 1 us to settle, then a coherent 2 us window
 * the resonators are extracted and flat, so a follower output is xfwd_folp, not xfwd.folp
-save outp outn xdut.xa.xfwd_folp xdut.xa.xfwd_foln xdut.xc.xret_folp xdut.xc.xret_foln
+save outp outn xdut.xa_xfwd_folp xdut.xa_xfwd_foln xdut.xc_xret_folp xdut.xc_xret_foln
 tran 0.4n 3u 0 0.4n
 let folmin = vector(4)
-let folmin[0] = minimum(v(xdut.xa.xfwd_folp))
-let folmin[1] = minimum(v(xdut.xa.xfwd_foln))
-let folmin[2] = minimum(v(xdut.xc.xret_folp))
-let folmin[3] = minimum(v(xdut.xc.xret_foln))
+let folmin[0] = minimum(v(xdut.xa_xfwd_folp))
+let folmin[1] = minimum(v(xdut.xa_xfwd_foln))
+let folmin[2] = minimum(v(xdut.xc_xret_folp))
+let folmin[3] = minimum(v(xdut.xc_xret_foln))
 let vdsmin = minimum(folmin)
 echo "sink_vds_min_v = $&vdsmin"
 linearize outp outn

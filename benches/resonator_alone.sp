@@ -14,25 +14,8 @@ vgn gn vcm dc 0 ac -0.5
 xdut x1p x1n x2p x2n vtf vtq vdd nbias 0 ct2 ct1 ct0 resonator
 
 * the loads of resonator A's outer node in the filter
-xin1 gp gn x1p x1n vtf 0 gm_unit
-xin2 gp gn x1p x1n vtf 0 gm_unit
-xterm1 x1p x1n x1n x1p vtf 0 gm_unit
-xterm2 x1p x1n x1n x1p vtf 0 gm_unit
-* coupling units from a shorted B, and the one into it
-xback1 vcm vcm x1p x1n vtf 0 gm_unit
-xback2 vcm vcm x1p x1n vtf 0 gm_unit
-vbx bx vcm 0
-xfwd x1p x1n bx bx vtf 0 gm_unit
-xsw x1p x1n 0 vdd 0 dishal_switch
-xdet x1p x1n detp detn vdd nbias 0 rectifier
-xgp x1p 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgn x1n 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgpp x1p vtf vtf vtf sky130_fd_pr__pfet_01v8_lvt w=1.40 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xgpn x1n vtf vtf vtf sky130_fd_pr__pfet_01v8_lvt w=1.40 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xloadp x1p 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xloadn x1n 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-cwp x1p 0 30f
-cwn x1n 0 30f
+xplace x1p x1n gp gn vcm vtf vdd nbias 0 place_a
+.include benches/place_a.inc
 
 .include cells/gm_unit.spice
 .include cells/finger.spice

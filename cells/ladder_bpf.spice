@@ -53,14 +53,14 @@ xdet AX1P AX1N DETP DETN VDD NBIAS VSS rectifier
 
 * gate-load equalisation
 * A and C carry three unit inputs a side and B four: one dummy finger gate on A and C
-xgap AX1P VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xgan AX1N VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xgcp OUTP VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xgcn OUTN VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xgapp AX1P VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xgapn AX1N VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xgcpp OUTP VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xgcpn OUTN VTUNE_F VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xgap VSS AX1P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xgan VSS AX1N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xgcp VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xgcn VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xgapp VTUNE_F AX1P VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xgapn VTUNE_F AX1N VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xgcpp VTUNE_F OUTP VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xgcpn VTUNE_F OUTN VTUNE_F VTUNE_F sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 * dummy detectors on B and C, for the same gate and sense-resistor load
 xdetb BX1P BX1N DUMBP DUMBN VDD NBIAS VSS rectifier
 xdetc OUTP OUTN DUMCP DUMCN VDD NBIAS VSS rectifier
@@ -70,11 +70,4 @@ xloadan AX1N VSS sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xloadbp BX1P VSS sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xloadbn BX1N VSS sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
-* estimated wire loads of the coupling routes
-cwap AX1P VSS 30f
-cwan AX1N VSS 30f
-cwbp BX1P VSS 30f
-cwbn BX1N VSS 30f
-cwcp OUTP VSS 30f
-cwcn OUTN VSS 30f
 .ends ladder_bpf

@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 from model import ParameterError, model_figures
+from model.params import WIRING
+from model.wiring import WiringError, core_wiring
 
 ROOT = Path.cwd()
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -19,6 +21,10 @@ def fail(message):
 def run_deck(source, run_dir, header, netlist, params=None):
     """Run one project deck through the sign-off header and netlist, and return what it printed."""
     title, _, body = source.read_text().partition("\n")
+    # a cell that the netlist brings, extracted, replaces the deck's own schematic of it
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text().lower(), flags=re.M))
+    body = re.sub(r"^\.include cells/(\w+)\.spice\n", lambda line: "" if line[1].lower() in defined else line[0],
+                  body, flags=re.M)
     body = re.sub(r"^\.include (cells|benches)/", rf".include {ROOT}/\1/", body, flags=re.M)
     lines = [title]
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
@@ -73,6 +79,16 @@ def main():
     lines = [f"* blocks at corner {corner}, " + ", ".join(f"{name} {value} V" for name, value in bias.items())
              + f", ct_code {int(code)}"]
     lines += [line.strip() for line in block_log.splitlines() if FIGURE.match(line)]
+
+    # wiring between the nodes, from the capacitors of the extracted core
+    try:
+        wiring = core_wiring(Path(netlist).read_text())
+    except WiringError as error:
+        fail(f"{netlist}: {error}")
+    if wiring is None:
+        print("model: the netlist holds no extracted ladder_bpf, so the X1 wiring is the estimate", file=sys.stderr)
+    else:
+        lines += [f"{name} = {value:.4f}" for name, value in zip(WIRING, wiring.flatten())]
     params_file.write_text("\n".join(lines) + "\n")
 
     # model against the transistors

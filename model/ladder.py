@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.network import INPUT, Network
+from model.params import WIRING
 
 NODES = ("A1", "A2", "B1", "B2", "C1", "C2")
 OUTPUT = "C1"
@@ -11,8 +12,10 @@ RESONATORS = {"xa": ("A1", "A2"), "xb": ("B1", "B2"), "xc": ("C1", "C2")}
 X1 = ("A1", "B1", "C1")
 GATE_DUMMIES = ("A1", "C1")
 
-# per side on every X1: the 100 fF driver input or its MIM copy, and 30 fF of wiring
-FIXED_LOAD = 130e-15
+# per side on every X1: the 100 fF driver input or its MIM copy
+FIXED_LOAD = 100e-15
+# wiring per side on every X1 where the parameters carry no extracted wiring of the core
+WIRE_ESTIMATE = 30e-15
 
 # test switch, 200 ohm floating between the two sides
 SHORT = 2 / 200
@@ -91,6 +94,14 @@ def bank_of(params):
     return Bank(g, c)
 
 
+def wiring_of(params, estimate=WIRE_ESTIMATE):
+    """Half-circuit wiring capacitance between the nodes (F): the core's extraction, else the estimate."""
+    if WIRING[0] not in params:
+        return np.diag([estimate if node in X1 else 0.0 for node in NODES])
+    size = len(NODES)
+    return np.array([[params[WIRING[size * i + j]] for j in range(size)] for i in range(size)]) * 1e-15
+
+
 def resonator_block(params):
     """The resonator without its two trim banks, which its measured ports include."""
     g, c = two_port(params, "res")
@@ -124,6 +135,7 @@ class Ladder:
     gate: Block
     x1_g: float
     x1_c: float
+    wiring: np.ndarray
     fixed_load: float = FIXED_LOAD
     table: tuple = UNITS
     scale: float = 1.0
@@ -131,7 +143,7 @@ class Ladder:
     shorts: tuple = ()
 
     @classmethod
-    def from_params(cls, params, fixed_load=FIXED_LOAD, table=UNITS):
+    def from_params(cls, params, fixed_load=FIXED_LOAD, wire_estimate=WIRE_ESTIMATE, table=UNITS):
         resonator = resonator_block(params)
         bank = bank_of(params)
         unit = unit_block(params)
@@ -141,6 +153,7 @@ class Ladder:
                    gate=unit,
                    x1_g=params["x1_g_us"] * 1e-6,
                    x1_c=params["x1_c_ff"] * 1e-15,
+                   wiring=wiring_of(params, wire_estimate),
                    fixed_load=fixed_load,
                    table=table)
 
@@ -191,6 +204,7 @@ class Ladder:
         for node in X1:
             G[index[node], index[node]] += self.x1_g
             C[index[node], index[node]] += self.x1_c + self.fixed_load
+        C += self.wiring
 
         # tuning pins
         for node in self.shorts:

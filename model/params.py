@@ -13,6 +13,10 @@ REQUIRED = (
     "unit_k3_21_ua", "unit_k3_22_ua",
 )
 
+# wiring of the drawn core between the six nodes, half-circuit capacitance (optional, all or none)
+NODE_NAMES = ("a1", "a2", "b1", "b2", "c1", "c2")
+WIRING = tuple(f"wire_{first}_{second}_ff" for first in NODE_NAMES for second in NODE_NAMES)
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -32,7 +36,7 @@ def read_params(path):
             if not match:
                 raise ParameterError(f"{path} line {number}: not a 'name = value' line: {text!r}")
             name, value = match.groups()
-            if name not in REQUIRED:
+            if name not in REQUIRED and name not in WIRING:
                 continue
             if name in params:
                 raise ParameterError(f"{path} line {number}: {name} is given twice")
@@ -47,4 +51,7 @@ def read_params(path):
     missing = [name for name in REQUIRED if name not in params]
     if missing:
         raise ParameterError(f"{path}: no {', '.join(missing)}")
+    wiring = [name for name in WIRING if name in params]
+    if wiring and len(wiring) < len(WIRING):
+        raise ParameterError(f"{path}: only {len(wiring)} of the {len(WIRING)} wiring terms")
     return params

@@ -11,7 +11,7 @@ import model
 import model.__main__ as command
 from model import records
 from model.analysis import NOISE_BAND, im3, integrator_phases, response_figures
-from model.ladder import FIXED_LOAD, NODES, UNITS, Bank, Ladder
+from model.ladder import FIXED_LOAD, NODES, UNITS, WIRE_ESTIMATE, Bank, Ladder
 from model.montecarlo import run, spread
 from model.network import INPUT, Network, im3_dbc, integrated, output_noise, third_order
 from model.params import REQUIRED, ParameterError, read_params
@@ -40,7 +40,7 @@ EDGE = np.sqrt(10 ** 0.3 - 1)
 # helpers
 
 def ideal(params=None, table=UNITS):
-    return Ladder.from_params(params or read_params(IDEAL), fixed_load=0, table=table)
+    return Ladder.from_params(params or read_params(IDEAL), fixed_load=0, wire_estimate=0, table=table)
 
 
 def within(result, expected):
@@ -133,7 +133,7 @@ def test_ideal_ladder_faults_move_the_figures(fault):
 
 
 def test_fixed_load():
-    assert FIXED_LOAD == pytest.approx(130e-15)
+    assert FIXED_LOAD + WIRE_ESTIMATE == pytest.approx(130e-15)
     loaded = response_figures(Ladder.from_params(read_params(IDEAL)).network())
     assert loaded["fc_mhz"] < 49.7
 

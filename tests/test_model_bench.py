@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 import model
+from model.params import read_params
 
 ROOT = Path(__file__).parent.parent
 TT = Path(__file__).parent / "cases" / "model_params_tt.txt"
@@ -19,7 +20,10 @@ exit $(cat "$FAKE_OUTPUT/status" 2>/dev/null || echo 0)
 """
 
 
-def run_bench(tmp_path, filter_lines, block_lines, status=0, environment=True):
+SCHEMATIC_NETLIST = ".subckt bias NBIAS VCM\n.ends\n"
+
+
+def run_bench(tmp_path, filter_lines, block_lines, status=0, environment=True, netlist=SCHEMATIC_NETLIST):
     tools = tmp_path / "tools"
     tools.mkdir()
     (tools / "ngspice").write_text(FAKE_NGSPICE)
@@ -31,6 +35,8 @@ def run_bench(tmp_path, filter_lines, block_lines, status=0, environment=True):
     (output / "status").write_text(str(status))
     run_dir = tmp_path / "run"
     run_dir.mkdir()
+
+    (tmp_path / "cells.spice").write_text(netlist)
 
     env = {"PATH": f"{tools}:{os.environ['PATH']}", "FAKE_OUTPUT": str(output), "PYTHONPATH": str(ROOT)}
     if environment:
@@ -133,3 +139,40 @@ def code_pins(tmp_path, code, vdd=1.8):
                                         (6, (1, 1, 0)), (7, (1, 1, 1))])
 def test_code_pins(tmp_path, code, bits):
     assert code_pins(tmp_path, code, vdd=1.62) == pytest.approx([1.62 * bit for bit in bits], abs=1e-9)
+
+
+CORE_NETLIST = """.subckt LADDER_BPF INP INN
+Cw0 AX1P VSS 1e-14
+Cw1 AX1N VSS 1e-14
+.ends
+.subckt bias NBIAS VCM
+.ends
+"""
+
+
+def test_deck_takes_the_extracted_core_in_place_of_its_schematic(tmp_path):
+    done, _, run_dir = run_bench(tmp_path, FILTER, BLOCKS, netlist=CORE_NETLIST)
+    assert done.returncode == 0, done.stderr
+    deck = (run_dir / "filter_ac.sp").read_text()
+    assert "cells/ladder_bpf.spice" not in deck
+    assert f".include {tmp_path / 'cells.spice'}" in deck
+    assert f".include {ROOT}/benches/filter_tune.inc" in deck
+
+    # the core's wiring goes to the model, 10 fF a side on A.X1 and nothing elsewhere
+    params = read_params(run_dir / "params.txt")
+    assert params["wire_a1_a1_ff"] == pytest.approx(10.0)
+    assert params["wire_c1_c1_ff"] == 0 and params["wire_a1_b1_ff"] == 0
+
+
+def test_schematic_netlist_keeps_the_wiring_estimate(tmp_path):
+    done, _, run_dir = run_bench(tmp_path, FILTER, BLOCKS)
+    assert done.returncode == 0, done.stderr
+    assert "X1 wiring is the estimate" in done.stderr
+    assert "wire_" not in (run_dir / "params.txt").read_text()
+
+
+def test_garbled_core_capacitor_fails(tmp_path):
+    garbled = CORE_NETLIST.replace("1e-14", "ten", 1)
+    done, printed, _ = run_bench(tmp_path, FILTER, BLOCKS, netlist=garbled)
+    assert done.returncode != 0 and "not a number" in done.stderr
+    assert "fc_err_pct" not in printed

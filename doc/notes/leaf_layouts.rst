@@ -2,7 +2,8 @@ Detector, bias and input network layouts
 ========================================
 
 layout/rectifier.py, layout/bias.py and layout/input_network.py draw the three leaf cells that the
-core places beside the resonators, and write them to build/gds (``make gds``). Each cell has its
+core places beside the resonators. Each script writes its cell alone to build/gds when it is run by
+itself (``$PYTHON_EXE layout/rectifier.py``), and layout/ladder_bpf.py draws all three into the core. Each cell has its
 origin at the lower left corner of its bounding box and its ports on met3 pads at its edges, each
 pad at least 1.2 um on a side. Met4 is used only for the MIM top plates and their short straps, and
 met5 not at all. Every res_high_po is drawn as straight segments by the segment helper in

@@ -258,9 +258,9 @@ Two commands do all the work on a fresh machine:
 | `make sim` | the main job: filter_ac and filter_tran at the typical corner through `signoff sim`, and the response as build/response.png |
 | `make check` | the project's tests, the resonator's GDS, `signoff run` on every configuration in signoff/, then the open items of signoff/pending |
 
-`make gds` writes build/gds/resonator.gds and the GDS of the drawn leaf cells (rectifier, bias,
-input_network), and `make layout_png` redraws doc/resonator_layout.png from the resonator's.
-`make sim` and `make check` build the resonator's GDS first.
+`make gds` writes build/gds/resonator.gds and build/gds/ladder_bpf.gds, the whole core, and
+`make layout_png` redraws doc/resonator_layout.png and doc/core_layout.png from them. `make sim` and
+`make check` build both first.
 
 `make datasheet RUN=folder RUN_NAME="CI run of commit ..."` redraws the datasheet's curves
 (doc/datasheet_*.png) and writes its tables (doc/datasheet_results.rst, doc/datasheet_power.rst)
