@@ -258,8 +258,17 @@ both pins that each corner's search found.
 
 .. include:: datasheet_power.rst
 
-Resonator layout
-----------------
+Core layout
+-----------
+
+The whole filter is one drawn cell, ladder_bpf, of 614.85 x 617.0 um (379,316 um2), and every
+figure of this datasheet comes from its capacitance-only extraction. The three resonators are
+stacked, each with its switch, its detector or dummy detector and its load copy in the gap below
+it, and every net between the blocks runs on a corridor of vertical met4 lines through the middle
+of the resonators. The units of each node sit in a row beside its integrators' fingers. The note
+"Core layout" gives the floorplan and the loads that the routes add to every node.
+
+.. image:: core_layout.png
 
 The resonator is drawn by klayout.db scripts. The two integrators sit side by side as mirror
 images, with each node's fixed MIM pair (two cap_mim_m3_1 halves in antiparallel) above and below
@@ -278,7 +287,7 @@ names, and is taken after the testbench's own tuning search at each of the five 
 Response
 ~~~~~~~~
 
-Gain from the gates of the input units to the output (filter_ac, extracted resonator). The curves
+Gain from the gates of the input units to the output (filter_ac, extracted core). The curves
 of the five corners lie on top of each other because each corner is tuned on its own.
 
 .. image:: datasheet_response.png
@@ -286,7 +295,7 @@ of the five corners lie on top of each other because each corner is tuned on its
 Group delay
 ~~~~~~~~~~~
 
-Group delay from the phase of the same response (filter_ac, extracted resonator). A negative value
+Group delay from the phase of the same response (filter_ac, extracted core). A negative value
 at 50 MHz would mean negative loss, which the magnitude alone cannot show.
 
 .. image:: datasheet_delay.png
@@ -295,7 +304,7 @@ Test mode
 ~~~~~~~~~
 
 Detector level DETP minus DETN against the tone frequency with SHORT_B and SHORT_C asserted
-(test_mode, extracted resonator). The crosses mark the parabolic peak that the row ``test_peak``
+(test_mode, extracted core). The crosses mark the parabolic peak that the row ``test_peak``
 holds.
 
 .. image:: datasheet_test_mode.png
@@ -303,7 +312,7 @@ holds.
 Tuning voltages
 ~~~~~~~~~~~~~~~
 
-VTUNE_F and VTUNE_Q that the search found at each corner (filter_ac, extracted resonator), against
+VTUNE_F and VTUNE_Q that the search found at each corner (filter_ac, extracted core), against
 the pins' range and the 50 mV margin that the rows ``tune_f_margin`` and ``tune_q_margin`` keep
 from each end.
 
@@ -313,7 +322,7 @@ Output noise
 ~~~~~~~~~~~~
 
 Differential output noise density over the band that the row ``noise`` integrates (filter_noise,
-.noise, extracted resonator). Where the model's records are present, the model's density from 40 to
+.noise, extracted core). Where the model's records are present, the model's density from 40 to
 60 MHz is drawn dashed.
 
 .. image:: datasheet_noise.png
@@ -322,7 +331,7 @@ Intermodulation
 ~~~~~~~~~~~~~~~
 
 Third-order intermodulation against the amplitude of each of two tones at 49.5 and 50.5 MHz. The
-points are filter_im3 at 100 mV per tone on the extracted resonator, and the dashed lines, where
+points are filter_im3 at 100 mV per tone on the extracted core, and the dashed lines, where
 present, are the model's sweep. The line marks the specification's limit.
 
 .. image:: datasheet_im3.png

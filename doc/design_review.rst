@@ -9,7 +9,7 @@ as built (cases R17 to R22), and the changes made while building it were read by
 against the specification and the plan (cases D1 to D4). A raise of the trim code for a fast PMOS
 and a block bench for the detector were read by one fresh reviewer against the specification and
 the plan before they were built (cases E1 to E8). Cases F1 and F2 are planted faults in the
-detector and in the Hughes compensation. Each row gives the failing case, its severity, the fix or the reason for none,
+detector and in the Hughes compensation. Cases G1 to G3 came up while the whole core was drawn. Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. Figures come from the ``signoff sim`` or ``signoff run`` runs
 named in the last column, on the schematic until the resonator was drawn and on the extracted
 resonator after that.
@@ -364,4 +364,27 @@ resonator after that.
        and it turns the model's integrator phases from +0.88 and +0.34 mrad to -1.75 and
        -2.27 mrad at tt (note "Planted faults").
      - row integrator_phase (ota bench), and the fault tests/faults/hughes_own_phase.patch, built
-       with ``make -B build/gds/resonator.gds``.
+       with ``make -B build/gds/resonator.gds build/gds/ladder_bpf.gds``.
+   * - G1
+     - The gate-load dummies on A.X1 and C.X1 were wired in the schematic with the node on the drain
+       and the gate on the rail, so they loaded the nodes with an off drain junction in place of a
+       finger gate, and the drawn rows did not match them.
+     - Minor
+     - The node is on the gate, as the rows draw it (note "Gate-load dummies wired as drain
+       loads").
+     - lvs of signoff/core.toml.
+   * - G2
+     - Once the core is drawn, every filter bench simulates its extraction, which hides the
+       resonator's own layout from the configuration, so the row resonator_f0 (cell resonator)
+       finds no bench that holds the resonator.
+     - Minor
+     - Resonator A in its place in the extracted core stands in as project row resonator_f0_core,
+       and resonator_f0 is open in signoff/pending with a reason that starts with 'tool:'.
+     - row resonator_f0_core (resonator bench).
+   * - G3
+     - The core adds about 300 fF a side of routes and switch wiring to every X1, which the model's
+       30 fF estimate did not carry, so its centre frequency came out 0.9% above the transistors'.
+     - Major
+     - The model bench reads the extracted core's capacitors and adds what the core carries beyond
+       each resonator's own extraction (note "Core layout").
+     - row model_fc and tests/test_wiring.py.

@@ -15,8 +15,11 @@ cells/ladder_bpf.spice: the three resonators as 2-ports on their X1 and X2, each
 on both nodes, and the 18 gm_unit instances with their input and output crossings. A unit with input sign si and output sign so adds
 y11 to its input node, y22 to its output node and si so y21 and si so y12 between them, so a
 termination adds y11 + y22 - y21 - y12 to its own node. Every X1 also carries the switch and
-detector admittance, the two dummy gates on A and C add one unit input each, and 130 fF per side
-of fixed load stands for the driver input or its MIM copy plus the wiring estimate. The state-space
+detector admittance, the two dummy gates on A and C add one unit input each, and 100 fF per side
+of fixed load stands for the driver input or its MIM copy. The wiring that the drawn core adds to
+the six nodes, beyond each resonator's own extraction, comes from the capacitors of the extracted
+core (model/wiring.py, parameters wire_a1_a1_ff to wire_c2_c2_ff); where the netlist holds no
+extracted core, 30 fF per side on every X1 stands for it. The state-space
 form follows from the same matrices with A = -C^-1 G, and the response, the noise and IM3 are all
 solved from them.
 

@@ -12,9 +12,11 @@ CONFIG = CASES / "datasheet.toml"
 RUN = CASES / "datasheet_run"
 
 
-def generate(tmp_path, run=RUN, config=CONFIG):
+def generate(tmp_path, run=RUN, config=CONFIG, pending=None):
     out = tmp_path / "results.rst"
-    datasheet_table.main([str(run), "--config", str(config), "--run-name", "test run", "--out", str(out)])
+    pending = pending or tmp_path / "no_pending"
+    datasheet_table.main([str(run), "--config", str(config), "--run-name", "test run", "--out", str(out),
+                          "--pending", str(pending)])
     return out
 
 
@@ -58,9 +60,9 @@ def test_limits_typical_source_and_status(tmp_path):
     assert table["model_row"]["limit"] == "at most 1 % at tt"
     assert table["band"]["typical"] == "5.000"
     assert table["band_mismatch"]["typical"] == "5.000"
-    assert table["band"]["source"] == "extracted resonator"
+    assert table["band"]["source"] == "extracted core"
     assert table["missed"]["source"] == "schematic"
-    assert table["model_row"]["source"] == "model against extracted resonator"
+    assert table["model_row"]["source"] == "model against extracted core"
     assert (table["missed"]["worst"], table["missed"]["where"], table["missed"]["status"]) == ("25.00", "tt", "missed")
     assert table["missed_stretch"]["status"] == "missed (stretch)"
     assert (table["model_row"]["worst"], table["model_row"]["status"]) == ("", "not measured")
@@ -92,6 +94,23 @@ def test_missing_row_fails(tmp_path, capsys):
         generate(tmp_path, run=run)
     assert exit.value.code == 1
     assert "high_last" in capsys.readouterr().err
+
+
+def test_missing_row_open_in_pending_is_listed(tmp_path):
+    run = broken_run(tmp_path, "high_last,tt,17,dBc,schematic\nhigh_last,ss_hot,18,dBc,schematic\n"
+                     "high_last,ff_cold,19,dBc,schematic\n", "")
+    pending = tmp_path / "pending"
+    pending.write_text("datasheet:spec:high_last   tool: no bench holds the cell\n"
+                       "other:spec:low_last   a row of another configuration\n")
+    table = rows(generate(tmp_path, run=run, pending=pending))
+    assert table["high_last"]["status"] == "open, not measured (signoff/pending)"
+    assert table["high_last"]["worst"] == ""
+    assert table["low_last"]["status"] == "met"
+
+    # a key of another configuration does not open the row
+    pending.write_text("other:spec:high_last   a row of another configuration\n")
+    with pytest.raises(SystemExit):
+        generate(tmp_path, run=run, pending=pending)
 
 
 @pytest.mark.parametrize("old, new", [

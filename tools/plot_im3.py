@@ -45,7 +45,7 @@ def main(argv=None):
     axis.set_xticks([10, 20, 50, 100, 200], ["10", "20", "50", "100", "200"])
     axis.set_xlabel("tone amplitude (mV peak per tone)")
     axis.set_ylabel("IM3 (dBc)")
-    source = "filter_im3 (extracted resonator, points) and the model (lines)" if args.model else "filter_im3, extracted resonator"
+    source = "filter_im3 (extracted core, points) and the model (lines)" if args.model else "filter_im3, extracted core"
     save(plot, axis, args.out, f"IM3, {source}\n{args.run_name or args.run}")
 
 

@@ -37,7 +37,7 @@ def main(argv=None):
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("output noise (nV/$\\sqrt{Hz}$)")
     axis.set_ylim(bottom=0)
-    source = "extracted resonator, and the model" if args.model else "extracted resonator"
+    source = "extracted core, and the model" if args.model else "extracted core"
     save(plot, axis, args.out, f"filter_noise output density, {source}\n{args.run_name or args.run}")
 
 

@@ -32,7 +32,7 @@ def main(argv=None):
     else:
         axis.set_ylim(-60, 0)
     title = "filter_ac group delay" if args.delay else "filter_ac response"
-    save(figure, axis, args.out, f"{title}, extracted resonator\n{args.run_name or args.run}")
+    save(figure, axis, args.out, f"{title}, extracted core\n{args.run_name or args.run}")
 
 
 if __name__ == "__main__":

@@ -30,7 +30,7 @@ def main(argv=None):
     axis.set_xlabel("tone frequency (MHz)")
     axis.set_ylabel("DETP - DETN (mV)")
     axis.set_ylim(bottom=0)
-    save(plot, axis, args.out, f"test_mode detector level, extracted resonator\n{args.run_name or args.run}")
+    save(plot, axis, args.out, f"test_mode detector level, extracted core\n{args.run_name or args.run}")
 
 
 if __name__ == "__main__":

@@ -41,7 +41,7 @@ def main(argv=None):
     axis.set_xlim(-0.5, len(corners) - 0.5)
     axis.set_ylim(pins[0] - 0.1, pins[1] + 0.2)
     axis.set_ylabel("tuning voltage (V)")
-    save(plot, axis, args.out, f"filter_ac tuning search, extracted resonator\n{args.run_name or args.run}",
+    save(plot, axis, args.out, f"filter_ac tuning search, extracted core\n{args.run_name or args.run}",
          loc="upper center", ncol=4)
 
 

@@ -9,6 +9,15 @@ resonator as Magic extracts it from build/gds/resonator.gds (capacitance only) a
 as schematics. The faults check of the CI run of commit 0c97800 then ran each fault's row at all
 five corners and passed 3 of 3 (cross_termination, hughes_own_phase and detector_unbiased).
 
+Since the core is drawn, every filter bench simulates the core's extraction, so a fault in a block
+of the core must be planted in the schematic and the layout script alike, and its [[fault]] entry
+redraws the core (``make -B build/gds/ladder_bpf.gds``). cross_termination swaps the outputs of one
+termination unit of A in cells/ladder_bpf.spice and in row A of layout/gm_unit.py, and
+hughes_own_phase rebuilds both the resonator and the core. detector_unbiased needs no layout, because
+the detector bench simulates the rectifier's schematic. The core's own configuration plants
+coupling_outputs_swapped, the outputs of the coupling unit from A swapped in row B, in the layout
+alone, and LVS finds it. The figures below were taken before the core was drawn.
+
 Hughes capacitor on its own phase
 ---------------------------------
 tests/faults/hughes_own_phase.patch puts the channel and well of the Hughes capacitor on OUTN

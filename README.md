@@ -46,13 +46,12 @@ The resonator is drawn by layout/resonator.py (klayout.db): the two integrators 
 by side, each node's fixed MIM pair (two 30.0 x 30.0 um cap_mim_m3_1 halves in antiparallel) above
 and below its integrator, and the X1 and X2 trim banks (layout/cap_trim.py) to the left and the
 right on the integrators' signal axis, with P and N units mirrored about it. The cell is
-614.85 x 86.98 um. The integrator cell comes from layout/nauta_ota.py. Every filter bench simulates the resonator as Magic extracts it from this
-layout, with capacitance only. The note "Resonator layout" gives the floorplan, the matching, the
+614.85 x 86.98 um. The integrator cell comes from layout/nauta_ota.py. The note "Resonator layout" gives the floorplan, the matching, the
 extracted node capacitance and the tuning.
 
 ![resonator layout](doc/resonator_layout.png)
 
-signoff/resonator.toml judges the drawn resonator on its own. In the CI run of commit fa6a23d it
+signoff/resonator.toml judges the drawn resonator on its own. In the CI run of commit 98caf5b it
 gave SIGNOFF PASS:
 
 | check | result |
@@ -60,12 +59,31 @@ gave SIGNOFF PASS:
 | drc | no violation in the kit's KLayout deck or Magic's full rules |
 | lvs | match with cells/resonator.spice, nauta_ota.spice, cap_trim.spice and finger.spice |
 | pex | 4607 fF of wiring capacitance, 53,477 um2 |
-| tune_f_alone | VTUNE_F 1.552 V (tt) to 1.835 V (fs_hot, raised code), limit 1.30 to 1.98 V (extracted) |
+| tune_f_alone | VTUNE_F 1.552 V (tt) to 1.836 V (fs_hot, raised code), limit 1.30 to 1.98 V (extracted) |
 | faults | the uncrossed return integrator (tests/faults/uncrossed_return.patch) fails LVS |
 
-The detector, the bias cell and the input network are drawn by layout/rectifier.py, layout/bias.py
-and layout/input_network.py, each checked on its own. The note "Detector, bias and input network
-layouts" gives their floorplans and ports.
+The whole filter is drawn as one cell by layout/ladder_bpf.py: the three resonators stacked, each
+with its test switch, its detector (or dummy detector) and its load copy in the gap below it, the
+unit rows of layout/gm_unit.py beside each resonator's integrators, the bias and the input network,
+all joined by a corridor of vertical met4 lines through the middle of the resonators. The leaf cells
+come from layout/dishal_switch.py, layout/rectifier.py, layout/bias.py, layout/input_network.py and
+layout/load_caps.py. The core is 614.85 x 617.0 um (379,316 um2), and every filter bench simulates
+it as Magic extracts it, with capacitance only. The notes "Core layout", "Test switch layout" and
+"Detector, bias and input network layouts" give the floorplans, the matching and the loads that the
+routes add to each node.
+
+![core layout](doc/core_layout.png)
+
+signoff/core.toml judges the drawn core on its own. In the CI run of commit 98caf5b it gave SIGNOFF
+PASS:
+
+| check | result |
+|---|---|
+| drc | no violation in the kit's KLayout deck or Magic's full rules |
+| lvs | match with cells/ladder_bpf.spice and the schematics of every child, flat |
+| pex | 17,054 fF of wiring capacitance, 379,316 um2 |
+| fc_core | 49.966 MHz (fs_hot) to 49.983 MHz, limit 48.5 to 51.5 MHz (extracted core) |
+| faults | the outputs of the coupling unit from A swapped in row B (tests/faults/coupling_outputs_swapped.patch) fail LVS |
 
 ## Ports
 
@@ -126,53 +144,62 @@ blocks beside the filter on VTUNE_F reads the filter's current through an ammete
 
 ## Results
 
-Figures from the CI run (`.ci/run` from a fresh clone of commit fa6a23d, with an empty HOME and a
-read-only copy of the shared documents beside it), which runs `signoff run` on
-signoff/ladder_bpf.toml and signoff/resonator.toml. Every filter bench simulates the extracted
-resonator with its trim banks (capacitance only) and the schematics of the other blocks, at the
-five corners of the locked limits and over 20 mismatch samples at tt, each after its own tuning
-search and code choice. signoff prints these rows as met "on the schematic", but the cells of every
-filter deck of the run begin with the resonator as extracted by Magic. The verdicts were SIGNOFF
-OPEN for ladder_bpf (40 of 41 specification items; the miss, the project row tune_dq, stands in
-signoff/pending, so the filter is not signed off) and SIGNOFF PASS for the resonator. The [datasheet](doc/datasheet.rst)
-gives every row of the same run with its typical value.
+Figures from the CI run (`.ci/run` from a fresh clone of commit 98caf5b, with an empty HOME and a
+read-only copy of the shared documents beside it, exit 0 after 1897 s), which runs `signoff run` on
+signoff/core.toml, signoff/ladder_bpf.toml and signoff/resonator.toml. Every filter bench simulates
+the whole core as Magic extracts it from build/gds/ladder_bpf.gds (capacitance only), at the five
+corners of the locked limits and over 20 mismatch samples at tt, each after its own tuning search and
+code choice. signoff prints the rows of benches that also hold schematic blocks beside the filter as
+met "on the schematic", but the cells of every filter deck of the run begin with the core as
+extracted by Magic. The verdicts were SIGNOFF PASS for the core and for the resonator, and SIGNOFF
+OPEN for ladder_bpf (40 of 42 specification items). Its two open items stand in signoff/pending, so
+the filter is not signed off: the project row tune_dq, missed at fs_hot, and resonator_f0, which
+signoff cannot measure once the core is drawn (the core's layout hides the resonator's, so no bench
+holds the resonator cell). Resonator A in its place in the extracted core stands in for it as project
+row resonator_f0_core. The [datasheet](doc/datasheet.rst) gives every row of the same run with its
+typical value.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| resonator_f0 | 49 to 51 MHz | 49.999 MHz | ff_cold | met (extracted) |
+| resonator_f0 | 49 to 51 MHz | not measured | | open (tool), see resonator_f0_core |
+| resonator_f0_core | 49 to 51 MHz | 49.998 MHz | ff_cold | met (resonator A in the extracted core) |
 | fc | 48.5 to 51.5 MHz | 49.97 MHz | fs_hot | met |
-| bw | 4.25 to 5.75 MHz | 4.92 MHz | fs_hot | met |
+| bw | 4.25 to 5.75 MHz | 4.86 MHz | ss_hot | met |
 | ripple | at most 1.5 dB | 0.00 dB | every corner | met |
-| bw_mismatch | 4.25 to 5.75 MHz | 4.85 MHz | tt, sample 19 | met |
-| ripple_mismatch | at most 1.5 dB | 0.032 dB | tt, sample 11 | met |
-| atten_40 | at least 28 dB | 39.4 dB | ff_cold | met |
-| atten_60 | at least 28 dB | 34.1 dB | sf_cold | met |
-| im3 | at most -32 dBc | -32.4 dBc | fs_hot | met |
-| im3_stretch | at most -40 dBc | -32.4 dBc | fs_hot | missed (stretch) |
+| bw_mismatch | 4.25 to 5.75 MHz | 4.73 MHz | tt, one of 20 samples | met |
+| ripple_mismatch | at most 1.5 dB | 0.00 dB | every sample | met |
+| atten_40 | at least 28 dB | 39.6 dB | ff_cold | met |
+| atten_60 | at least 28 dB | 34.2 dB | ff_cold | met |
+| im3 | at most -32 dBc | -32.7 dBc | fs_hot | met |
+| im3_stretch | at most -40 dBc | -32.7 dBc | fs_hot | missed (stretch) |
 | noise | at most 550 uV | 254 uV | ss_hot | met |
-| power | at most 24 mW at tt | 21.8 mW | tt | met |
+| power | at most 24 mW at tt | 22.2 mW | tt | met |
 | test_peak | 48.5 to 51.5 MHz | 49.86 MHz | sf_cold | met |
-| model_fc | at most 1% at tt | 0.031% | tt | met (model against extracted resonator) |
-| tune_f | 1.30 to 1.98 V | 1.836 V | fs_hot | met |
-| tune_q | 1.30 to 1.98 V | 1.771 V | sf_cold | met |
-| function_tt | -7 to -5 dB at tt | -6.13 dB | tt | met |
-| function | at least 28 dB | 34.0 dB | ss_hot | met |
-| startup | at most 1 dB | 0.20 dB | fs_hot | met |
-| stability | at most -40 dB | -48.7 dB | fs_hot | met |
+| model_fc | at most 1% at tt | 0.039% | tt | met (model against the extracted core) |
+| tune_f | 1.30 to 1.98 V | 1.846 V | fs_hot | met |
+| tune_q | 1.30 to 1.98 V | 1.739 V | fs_hot | met |
+| function_tt | -7 to -5 dB at tt | -6.34 dB | tt | met |
+| function | at least 28 dB | 34.2 dB | ss_hot | met |
+| startup | at most 1 dB | 0.19 dB | fs_hot | met |
+| stability | at most -40 dB | -48.3 dB | fs_hot | met |
 
 The code, the pins, IM3 and power at each corner (power is limited at tt only):
 
 | corner | code | VTUNE_F | VTUNE_Q | IM3 | power |
 |---|---|---|---|---|---|
-| tt | 3 | 1.552 V | 1.573 V | -33.5 dBc | 21.8 mW |
-| ss_hot | 1 | 1.603 V | 1.620 V | -34.5 dBc | 20.5 mW |
-| ff_cold | 7 | 1.585 V | 1.603 V | -33.8 dBc | 30.7 mW |
-| sf_cold | 4 | 1.735 V | 1.771 V | -34.6 dBc | 28.7 mW |
-| fs_hot | 6 (raised from 4) | 1.836 V | 1.729 V | -32.4 dBc | 50.8 mW |
+| tt | 3 | 1.559 V | 1.580 V | -33.8 dBc | 22.2 mW |
+| ss_hot | 1 | 1.612 V | 1.628 V | -34.8 dBc | 21.0 mW |
+| ff_cold | 7 | 1.591 V | 1.609 V | -34.2 dBc | 31.1 mW |
+| sf_cold | 3 | 1.654 V | 1.692 V | -33.1 dBc | 21.7 mW |
+| fs_hot | 6 (raised from 4) | 1.846 V | 1.739 V | -32.7 dBc | 51.7 mW |
+
+The core adds about 300 fF a side to every X1 node, against the schematic top level with the
+extracted resonators (CI run of commit fa6a23d), so every corner tunes a few mV higher and sf_cold
+now takes code 3 in place of 4 (-33.1 dBc, against -34.6 dBc on code 4 before).
 
 fs_hot takes code 4 by the proxy rule and is raised to code 6, because its dq (-0.103 V) and its
-VTUNE_F minus VCM (0.646 V) both mark the fast PMOS. On code 4 it gave -30.2 dBc in the CI run of
-commit 1dd71db. The raise costs power there, 50.8 mW with 22 mA into VTUNE_F, where the
+VTUNE_F minus VCM (0.651 V) both mark the fast PMOS. On code 4 it gave -30.2 dBc in the CI run of
+commit 1dd71db. The raise costs power there, 51.7 mW with about 22 mA into VTUNE_F, where the
 specification sets none. The note "Two-tone intermodulation" gives the analysis and the runs at
 other temperatures.
 
@@ -182,44 +209,48 @@ Project rows of the same run:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| group_delay | at least 60 ns | 128.1 ns | ff_cold | met |
-| group_delay_mismatch | at least 60 ns | 127.3 ns | tt, sample 14 | met |
-| tune_f_mismatch, tune_q_mismatch | 1.30 to 1.98 V | 1.549 V, 1.569 V | tt, sample 10 | met |
-| tune_f_margin | 1.35 to 1.93 V | 1.836 V | fs_hot | met |
-| tune_q_margin | 1.35 to 1.93 V | 1.771 V | sf_cold | met |
-| tune_dq | -0.05 to 0.05 V | -0.106 V | fs_hot | missed at fs_hot only (pending) |
-| trim_loss | at most 5% | 4.71% | ss_hot | met (schematic bank beside the extracted filter) |
-| resonator_tune_f, resonator_tune_q | 1.30 to 1.98 V | 1.836 V, 1.771 V | fs_hot, sf_cold | met |
-| resonator_q | 8.5 to 11.5 | 10.08 | tt | met |
+| group_delay | at least 60 ns | 128.9 ns | ff_cold | met |
+| group_delay_mismatch | at least 60 ns | 128.3 ns | tt, sample 19 | met |
+| tune_f_mismatch, tune_q_mismatch | 1.30 to 1.98 V | 1.562 V, 1.585 V | tt, samples 14 and 8 | met |
+| tune_f_margin | 1.35 to 1.93 V | 1.846 V | fs_hot | met |
+| tune_q_margin | 1.35 to 1.93 V | 1.739 V | fs_hot | met |
+| tune_dq | -0.05 to 0.05 V | -0.107 V | fs_hot | missed at fs_hot only (pending) |
+| trim_loss | at most 5% | 4.66% | ss_hot | met (schematic bank beside the extracted filter) |
+| resonator_tune_f, resonator_tune_q | 1.30 to 1.98 V | 1.846 V, 1.739 V | fs_hot | met |
+| resonator_q | 8.5 to 11.5 | 10.16 | tt | met |
 | test_peak_level | at least 2 mV | 4.7 mV | fs_hot | met |
-| test_edge | at least 2 dB | 7.1 dB | fs_hot | met |
-| sink_headroom | at least 0.40 V | 0.83 V | sf_cold | met |
+| test_edge | at least 2 dB | 7.3 dB | fs_hot | met |
+| sink_headroom | at least 0.40 V | 0.80 V | sf_cold | met |
 | unit_ratio | 19 to 21 | 20.0 | every corner | met |
-| unit_ratio_mismatch | 19 to 21 | 20.76 | tt, sample 10 | met |
-| integrator_phase | -2 to 2 mrad | 0.44 mrad | sf_cold | met |
+| unit_ratio_mismatch | 19 to 21 | 19.50 | tt, sample 20 | met |
+| integrator_phase | -2 to 2 mrad | 0.58 mrad | sf_cold | met |
 | pin_square_latch | at most 0.25 V | 0.161 V | sf_cold | met |
 | pin_square_wells | at least 0 V | 0.19 V | fs_hot | met |
 | switch_ron | at most 200 ohm | 139 ohm | sf_cold | met |
-| model_fc_corners | at most 1% (stretch) | 0.086% | ss_hot | met |
+| model_fc_corners | at most 1% (stretch) | 0.050% | fs_hot | met |
 | detector_level | at least 2 mV | 5.26 mV | fs_hot | met (schematic detector) |
 | detector_level_mismatch | at least 2 mV | 6.81 mV | tt, sample 1 | met (schematic detector) |
 
-The three planted circuit faults were caught (faults check 3 of 3):
+The three planted circuit faults were caught (faults check 3 of 3), and the core's layout fault
+failed LVS:
 
 | fault | slip | caught by |
 |---|---|---|
-| cross_termination | one termination unit of resonator A wired as a cross-coupled pair | resonator_q (the Q search restores the average loss, so the filter_ac rows pass) |
+| cross_termination | one termination unit of resonator A wired as a cross-coupled pair, in the schematic and the core's row A alike | resonator_q (the Q search restores the average loss, so the filter_ac rows pass) |
 | hughes_own_phase | a Hughes capacitor on the follower of its own phase, in the schematic and the layout alike | integrator_phase |
-| detector_unbiased | the detector's sink with its gate on VSS | detector_level (the detector bench reads -0.017 to -0.012 mV; test mode read 0.47 mV at tt before the trim) |
+| detector_unbiased | the detector's sink with its gate on VSS | detector_level |
+| coupling_outputs_swapped (core) | the outputs of the coupling unit from A swapped in the core's row B | lvs |
 
 The note "Planted faults" gives the figures with and without each slip, from the design before the
 trim.
 
-CI took 1610 s (27 minutes) on 8 cores for a fresh clone of commit fa6a23d: 1422 s for the
-specification's benches and 136 s for the faults check, against 2810 s (1920 s and 825 s) for
-commit 1dd71db. Each trial of the search now solves one operating point, the extracted trim banks
-carry no nodesets, and the detector fault is judged by a block bench of a few seconds (note "Time of
-the tuning search"). The four transient benches at the five corners now take most of the time.
+CI took 1897 s (32 minutes) on 8 cores for a fresh clone of commit 98caf5b: 1567 s for the
+specification's benches of ladder_bpf, 164 s for its faults check, and about 3 minutes for the core
+(DRC, LVS, extraction, fc_core at five corners and its fault) and the resonator. That is 287 s more
+than the 1610 s of commit fa6a23d with the schematic top level. A filter_ac run at tt took 62 s on
+the extracted core against 57 s before, so the extraction costs about a tenth more simulation time,
+and the core's own configuration adds the rest. The run stays within the 120-minute limit but is two
+minutes over the 30-minute aim.
 
 ## Model
 
@@ -236,10 +267,11 @@ tuned frequency. The model bench runs both and prints fc_err_pct and the model's
 | `make model-montecarlo` | the model bench over 20 mismatch samples at tt, then 1000 model ladders drawn from the spread of the block parameters, each tuned by the model's copy of the search |
 
 The model takes each trim bank's capacitance and loss at the code that the search found, from
-one bank measured on its own in the block bench. In the CI run of commit fa6a23d the model's
-centre frequency was within 0.09% of the transistors' at every corner (0.031% at tt), its bandwidth
-within 0.3%, its noise within 0.5% and its IM3 within 0.6 dB of the transistors' (-34.1 against
--33.5 dBc at tt, -32.7 against -32.4 dBc at fs_hot). The record of tuned model ladders under
+one bank measured on its own in the block bench, and the wiring that the drawn core adds to each
+node from the capacitors of the extracted core (model/wiring.py). In the CI run of commit 98caf5b
+the model's centre frequency was within 0.05% of the transistors' at every corner (0.039% at tt).
+The bandwidth, noise and IM3 comparisons of the note "Model records" come from the CI run of commit
+fa6a23d, with the schematic top level, and were not rerun on the core. The record of tuned model ladders under
 mismatch is in the note "Model records".
 
 Other records outside CI:
