@@ -126,10 +126,17 @@ echo "vtune_f_err_mv = $&ferr"
 echo "vtune_q_err_mv = $&qerr"
 destroy all
 
-save outp outn
+save outp outn vdd vddh vvdd#branch vvddh#branch
 tran 0.4n 3u 0 0.4n
-linearize outp outn
+linearize outp outn vdd vddh vvdd#branch vvddh#branch
 let vout = v(outp) - v(outn)
 wrdata im3.dat vout
+
+* supplies over the same window, for the power with AUTO high
+let supply_vdd = v(vdd)
+let supply_vddh = v(vddh)
+let current_vdd = vvdd#branch
+let current_vddh = vvddh#branch
+wrdata supply.dat supply_vdd current_vdd supply_vddh current_vddh
 .endc
 .end

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import im3, im3_parts, peak, ringdown, tran
+from measure import im3, im3_parts, peak, power, ringdown, tran
 from measure.data import read
 from measure.tones import mean, tone
 
@@ -382,6 +382,51 @@ def test_ringdown_refuses(tmp_path, capsys):
     assert failed and not figures
 
 
+# supply power
+
+POWER_ARGS = ["--start", 1e-6, "--stop", 3e-6, "--supply", "supply_vdd:current_vdd",
+              "--supply", "supply_vddh:current_vddh", "--figure", "p_auto_mw"]
+
+
+def supplies(vdd_ma=2.0, vddh_ma=5.0, vddh=3.3):
+    """1.8 V and VDDH sources whose currents ripple at 50 MHz about their means, with a surge
+    before the window that the average must leave out."""
+    t = np.arange(7501) * 0.4e-9
+    ripple = np.sin(2 * np.pi * 50e6 * t)
+    surge = np.where(t < 1e-6, 40e-3, 0.0)
+    return {"time": t, "supply_vdd": np.full_like(t, 1.8), "current_vdd": -(vdd_ma * 1e-3 + surge + 1e-3 * ripple),
+            "supply_vddh": np.full_like(t, vddh), "current_vddh": -(vddh_ma * 1e-3 + surge + 3e-3 * ripple)}
+
+
+@pytest.mark.parametrize("vdd_ma, vddh_ma", [(2.0, 5.0), (5.0, 2.0)])
+def test_power(tmp_path, capsys, vdd_ma, vddh_ma):
+    path = write(tmp_path / "supply.dat", **supplies(vdd_ma, vddh_ma))
+    failed, figures, _ = run(power, [path, *POWER_ARGS], capsys)
+    assert not failed
+    assert figures == {"p_auto_mw": pytest.approx(1.8 * vdd_ma + 3.3 * vddh_ma, rel=1e-6)}
+
+
+def test_power_follows_each_supply_voltage(tmp_path, capsys):
+    path = write(tmp_path / "supply.dat", **supplies(vddh=3.0))
+    failed, figures, _ = run(power, [path, *POWER_ARGS], capsys)
+    assert not failed and figures["p_auto_mw"] == pytest.approx(1.8 * 2 + 3.0 * 5, rel=1e-6)
+
+
+def test_power_refuses_a_source_that_sinks(tmp_path, capsys):
+    columns = supplies()
+    columns["current_vdd"], columns["current_vddh"] = -columns["current_vdd"], -columns["current_vddh"]
+    path = write(tmp_path / "supply.dat", **columns)
+    failed, figures, err = run(power, [path, *POWER_ARGS], capsys)
+    assert failed and not figures and "wrong sign" in err
+
+
+@pytest.mark.parametrize("pair", ["supply_vdd", "supply_vdd:", ":current_vdd"])
+def test_power_refuses_a_bad_pair(tmp_path, capsys, pair):
+    path = write(tmp_path / "supply.dat", **supplies())
+    with pytest.raises(SystemExit):
+        power.main([str(path), "--start", "1e-6", "--stop", "3e-6", "--supply", pair, "--figure", "p"])
+
+
 # bad inputs on every CLI
 
 def valid_case(module):
@@ -393,6 +438,8 @@ def valid_case(module):
         return three_tones(-45.22, -39.92), ["--in", "vin", "--out", "vout", *TONES, "--ac-gain-db", -6], "vout"
     if module is peak:
         return {"freq_mhz": UNEVEN, "level": parabola(UNEVEN, 0.02, 50.137, 0.0015)}, PEAK_ARGS, "level"
+    if module is power:
+        return supplies(), POWER_ARGS, "current_vddh"
     t = np.arange(2001) * 0.5e-9
     return {"time": t, "vout": ringing(t, [(100e-9, 0.9, 1.0, 64e-9)])}, ["--column", "vout", *event(100e-9)], "vout"
 
@@ -403,7 +450,7 @@ def garble(path, row, text):
     path.write_text("\n".join(lines) + "\n")
 
 
-@pytest.mark.parametrize("module", [im3, im3_parts, tran, peak, ringdown], ids=lambda module: module.__name__)
+@pytest.mark.parametrize("module", [im3, im3_parts, tran, peak, ringdown, power], ids=lambda module: module.__name__)
 @pytest.mark.parametrize("damage", ["missing", "empty", "word", "short", "column"])
 def test_bad_input(tmp_path, capsys, module, damage):
     columns, argv, measured = valid_case(module)
