@@ -18,7 +18,9 @@ vdac dac 0 dc {vin} pulse({vin} {vin + code_step} 50n 1n 1n 399n 1)
 xrdac dac in 0 sky130_fd_pr__res_high_po w=1 l=24
 cwin in 0 0.2p
 
-xdut in out en vddh vdd 0 nbias tune_reg
+* ammeter on the regulator's own VDD pin
+vdut_vdd vdd vdd_dut 0
+xdut in out en vddh vdd_dut 0 nbias tune_reg
 
 * VTUNE_F pin of the core: measured on the extracted ladder_bpf at its filter_ac tuning (tt,
 * 1.559 V, 10.1 mA: 31 ohm and 9.0 pF; fs_hot, 1.846 V, 22.6 mA: 24 ohm and 16.6 pF). Modelled as
@@ -34,7 +36,8 @@ rhold hold out {rhold}
 * the same blocks wired as inside tune_reg, with the loop opened at the feedback gate:
 * Middlebrook's voltage and current injection (vinj, iinj), both zero at DC
 xlen en nbias lng len_h lenb_h vddh vdd 0 tune_reg_enable
-xlloop in lout lfb_y lng len_h lenb_h vddh vdd 0 tune_reg_loop
+xlsupply in lng len_h lenb_h ldrain vddh vdd 0 tune_reg_supply
+xlloop in lout lfb_y lng len_h lenb_h ldrain vddh vdd 0 tune_reg_loop
 vinj lfb_y lout dc 0 ac 0
 iinj 0 lfb_y dc 0 ac 0
 rlload lout 0 {rload}
@@ -44,15 +47,20 @@ clload lout 0 18p
 .include cells/tune_reg.spice
 .control
 * cases: pin voltage and load resistance (25 mA, 5 mA, idle)
-compose vcases values 1.93 1.35 1.93 1.35 1.93 1.35
-compose rcases values 77.2 54 386 270 1e9 1e9
+* 1.93 V runs the follower from VDDH at every corner, 1.35 V from VDD, and 0.88 VDD from VDD with
+* the least headroom that the supply threshold leaves
+let vedge = 0.88 * @vvdd[dc]
+let redge_full = vedge / 25e-3
+let redge_part = vedge / 5e-3
+compose vcases values 1.93 1.35 $&vedge 1.93 1.35 $&vedge 1.93 1.35
+compose rcases values 77.2 54 $&redge_full 386 270 $&redge_part 1e9 1e9
 
 set margins = ( )
 set z1m = ( )
 set z100m = ( )
 set errors = ( )
 let k = 0
-while k < 6
+while k < 8
   let vnow = vcases[k]
   let rnow = rcases[k]
   alterparam vin = $&vnow
@@ -62,8 +70,14 @@ while k < 6
   let out_error = (v(out) - v(in)) * 1e3
   let pin_ma = v(out) / $&rnow * 1e3
   let gate_source = v(xdut.xloop.gate) - v(out)
-  echo "case $&vnow V, $&rnow ohm: OUT $&v(out) V, $&pin_ma mA, OUT - IN $&out_error mV, follower gate $&gate_source V above OUT"
-  if k < 2
+  echo "case $&vnow V, $&rnow ohm: OUT $&v(out) V, $&pin_ma mA, OUT - IN $&out_error mV, follower gate $&gate_source V above OUT, drain $&v(xdut.drain) V"
+  let from_vddh = v(xdut.drain) gt v(vdd)
+  let want_vddh = vnow gt 0.9 * v(vdd)
+  if from_vddh ne want_vddh
+    echo "tune_reg: case $&vnow V runs the follower from the wrong supply"
+    quit 1
+  end
+  if k < 3
     set errors = ( $errors $&out_error )
   end
   destroy all
@@ -107,7 +121,7 @@ while k < 6
   meas ac z_low find z at = 1e6
   meas ac z_high find z at = 1e8
   echo "case $&vnow V, $&rnow ohm: output impedance $&z_low ohm at 1 MHz, $&z_high ohm at 100 MHz"
-  if k < 4
+  if k < 6
     set z1m = ( $z1m $&z_low )
     set z100m = ( $z100m $&z_high )
   end
@@ -121,7 +135,7 @@ set settles = ( )
 let tstep = 0.1e-9
 let tstop = 8500 * tstep
 let k = 0
-while k < 4
+while k < 6
   let vnow = vcases[k]
   let rnow = rcases[k]
   alterparam vin = $&vnow
@@ -148,6 +162,36 @@ while k < 4
   destroy all
   let k = k + 1
 end
+
+* change of supply at 20 mA: IN steps from 30 mV below the threshold to 30 mV above it and back
+let vswitch_low = 0.9 * @vvdd[dc] - 0.03
+let vswitch_high = 0.9 * @vvdd[dc] + 0.03
+let rswitch = 0.9 * @vvdd[dc] / 20e-3
+alterparam vin = $&vswitch_low
+alterparam rload = $&rswitch
+reset
+alter @vdac[pulse] = [ $&vswitch_low $&vswitch_high 1u 1n 1n 7u 20u ]
+save out in xdut.drain vdut_vdd#branch
+tran 0.2n 15u 0 0.2n
+let error_abs = abs(v(out) - v(in))
+meas tran error_up max error_abs from = 1.2u to = 8u
+meas tran error_down max error_abs from = 8.2u to = 15u
+meas tran drain_high avg v(xdut.drain) from = 7.5u to = 8u
+meas tran drain_low avg v(xdut.drain) from = 14.5u to = 15u
+meas tran back_into_vdd min vdut_vdd#branch from = 1u to = 15u
+if drain_high < @vvdd[dc] + 0.5 or drain_low > @vvdd[dc]
+  echo "tune_reg: the follower's drain did not move to VDDH and back"
+  quit 1
+end
+let switch_error = error_up * 1e3
+if error_down > error_up
+  let switch_error = error_down * 1e3
+end
+let switch_back = -back_into_vdd * 1e3
+set switch_error_mv = "$&switch_error"
+set switch_back_ma = "$&switch_back"
+echo "change of supply: DRAIN $&drain_high V and $&drain_low V, OUT within $&switch_error mV of IN, at most $&switch_back mA back into VDD"
+destroy all
 
 * full load at 1.93 V over VDDH, and the disabled state
 alterparam vin = 1.93
@@ -177,11 +221,11 @@ destroy all
 echo "disabled: follower gate $gate_off V, $leak_off uA into OUT held at 1.3 V"
 
 setplot new
-let margin_list = vector(6) * 0
-let z1m_list = vector(4) * 0
-let z100m_list = vector(4) * 0
-let settle_list = vector(8) * 0 + 1e6
-let error_list = vector(2) * 0 + 1e3
+let margin_list = vector(8) * 0
+let z1m_list = vector(6) * 0
+let z100m_list = vector(6) * 0
+let settle_list = vector(12) * 0 + 1e6
+let error_list = vector(3) * 0 + 1e3
 let k = 0
 foreach value $margins
   let margin_list[k] = $value
@@ -222,5 +266,7 @@ let gate_off_mv = $gate_off * 1e3
 echo "vddh_line_mv = $&line_error"
 echo "off_gate_mv = $&gate_off_mv"
 echo "off_leak_ua = $leak_off"
+echo "switch_error_mv = $switch_error_mv"
+echo "switch_back_ma = $switch_back_ma"
 .endc
 .end

@@ -4,25 +4,44 @@ Tuning regulator
 Design
 ------
 tune_reg drives one tuning pin from a DAC output. A native follower (eight nfet_03v3_nvt of
-100/0.5 um) runs from VDDH to OUT, and a two-stage error amplifier on VDDH drives its gate with OUT
-fed back to the second input at unity gain. The same cell serves VTUNE_F (0 to 25 mA) and VTUNE_Q
-(0 to 6 mA).
+100/0.5 um) drives OUT from a node DRAIN, and a two-stage error amplifier on VDDH drives its gate
+with OUT fed back to the second input at unity gain. The same cell serves VTUNE_F (0 to 25 mA) and
+VTUNE_Q (0 to 6 mA).
+
+DRAIN is VDD whenever the pin's level allows it, so that the tuning current is paid at VDD and not
+at VDDH. A mode comparator sets VDDH mode while IN is above 0.90 VDD (0.89 VDD on the way down).
+That leaves the follower 0.1 VDD, enough for 25 mA with its gate driven into triode, and keeps
+both pins of tt (1.56 and 1.58 V at VDD 1.8 V) in VDD mode with about 45 mV to spare.
+
+* In VDD mode an ideal diode connects DRAIN to VDD: twenty thin pfet_01v8 of 100/0.15 um with
+  their n-well on DRAIN, 42 mV at 25 mA at tt. A comparator on the halves of DRAIN and VDD opens it
+  when DRAIN passes VDD by about 15 mV and closes it when DRAIN falls back to VDD, so no current is
+  sent back into VDD in VDDH mode and the switch does not chatter at light load. Its gate driver
+  runs from DRAIN, so the open switch's gate sits at DRAIN, and its weak pull-up opens it over
+  about 100 ns.
+* In VDDH mode a second native follower (twelve of 100/0.5 um) from VDDH lifts DRAIN to 0.1 to
+  0.3 V below VDDH. Its gate ramps between VSS and VDDH on about 1 uA, so DRAIN moves at about
+  3 V/us and the loop follows it without a step on OUT. While the diode opens, current flows back
+  into VDD for about 0.25 us (at most 26 mA, 2.9 nC at tt).
 
 The first stage has native inputs (5/0.9 um), whose threshold the body effect at 1.3 to 1.93 V
 lifts above zero, so the tail keeps its headroom, and a wide pfet_g5v0d10v5 mirror (60/1 um).
-Both input drains sit at the diode's voltage, so neither VDDH nor the pin voltage moves
-the offset. The second stage is a pfet of four times the load device against four sink copies
-under an nfet_g5v0d10v5 cascode on VDD, so it balances at the diode's voltage. The follower gate is
-the second stage's output, with Miller compensation (0.65 pF and about 2.3 kohm) to the first
-stage's output.
+Both input drains sit at the diode's voltage, so neither VDDH nor the pin voltage moves the
+offset. The second stage is a pfet of four times the load device against two sink copies under an
+nfet_g5v0d10v5 cascode on VDD, so it balances at the diode's voltage. The follower gate is the
+second stage's output, with Miller compensation (20 x 20 um MIM, about 0.8 pF, and about 2.9 kohm)
+to the first stage's output.
 
 Every current is a copy of NBIAS, the core's follower sink reference (nfet_01v8 2/1 um at about
-30 uA): two copies in the tail, four in the second stage and 32 (about 1 mA) as the least load on
-OUT. The least load keeps the follower's transconductance, and with it the phase margin, while the
-pin draws nothing. OUT carries 8000 um2 of thick-oxide nfet capacitance (about 24 pF).
+30 uA): one copy in the tail, two in the second stage and eight (about 0.25 mA) as the least load
+on OUT, which keeps the follower's transconductance, and with it the phase margin, while the pin
+draws nothing. OUT carries no decoupling of its own, because capacitance there lowers the output
+pole at idle. With the pin idle in VDD mode at tt one regulator takes 0.31 mA from VDD (the least
+load and the dividers) and 0.12 mA from VDDH.
 
-EN enters through two VDD inverters and a level shifter to VDDH. With EN low the follower gate is
-pulled to VSS, the bias gates are at VSS and the first stage's output rises to VDDH.
+EN enters through two VDD inverters and a level shifter to VDDH. With EN low the follower gate and
+the ramp are pulled to VSS, the bias gates are at VSS, the threshold divider is off and the first
+stage's output rises to VDDH.
 
 =========  ===========  ==============================================================
 Port       Level        Function
@@ -30,18 +49,18 @@ Port       Level        Function
 IN         1.20-1.98 V  DAC output, a gate only
 OUT        1.30-1.98 V  tuning pin, 0 to 25 mA
 EN         VDD          high enables, low puts the follower gate at VSS
-VDDH       3.0-3.6 V    supply of the amplifier and follower
-VDD        1.62-1.98 V  supply of the EN inverters, gate of the second stage's cascode
+VDDH       3.0-3.6 V    supply of the amplifier and comparators, and of the pin in VDDH mode
+VDD        1.62-1.98 V  supply of the pin in VDD mode, EN inverters, cascode gates
 VSS        0 V
 NBIAS      about 0.9 V  the core's sink reference, nfet_01v8 2/1 um diode at 30 uA
 =========  ===========  ==============================================================
 
-The cell holds the subcircuits tune_reg_enable and tune_reg_loop. The loop closes in tune_reg's
-wiring (OUT to FB), so the bench can open it at the feedback gate with the same blocks.
+The cell holds the subcircuits tune_reg_enable, tune_reg_supply and tune_reg_loop. The loop
+closes in tune_reg's wiring (OUT to FB), so the bench can open it at the feedback gate with the
+same blocks.
 
 The follower's threshold is negative near zero source voltage. With EN low and the pin held from
-outside at 1.3 V, 1.4 to 1.5 nA flows into OUT. With the pin left to the core alone it is not high
-impedance: in a first run at tt with a 77 ohm load and EN low, OUT settled at 0.20 V.
+outside at 1.3 V, 1.3 to 1.5 nA flows into OUT.
 
 Load and bench
 --------------
@@ -60,31 +79,42 @@ benches/tune_reg.sp models the pin as a resistor that draws the bench's current 
 18 pF (17 pF of pin and 1 pF of wire). That resistor is above the pin's small-signal resistance,
 which leaves the follower less help. IN comes from a source behind 8 kohm of res_high_po and
 0.2 pF, NBIAS from cells/bias.spice itself. The loop gain is taken by Middlebrook's double
-injection at the feedback gate in six cases: 1.93 and 1.35 V at 25 mA, at 5 mA (the core's least)
-and idle. Output impedance is taken at 25 and 5 mA, the settling time after a step of four codes
-(6.08 mV) up and down to within 0.1 mV at 25 and 5 mA, the full-load error OUT - IN at 25 mA, and
-the line error at 1.93 V and 25 mA between VDDH 3.0 and 3.6 V.
+injection at the feedback gate in eight cases: 1.93 V (VDDH mode at every corner), 1.35 V and
+0.88 VDD (VDD mode, the last with the least headroom) at 25 mA and at 5 mA, and 1.93 and 1.35 V
+idle. Output impedance and the settling after a step of four codes (6.08 mV) up and down to within
+0.1 mV are taken in the six loaded cases, the full-load error OUT - IN at 25 mA, and the line
+error at 1.93 V and 25 mA between VDDH 3.0 and 3.6 V. Each case fails the bench if its follower
+runs from the other supply than its level asks for. A transient at 20 mA then steps IN from 30 mV
+below the threshold to 30 mV above it for 7 us and back, and gives the largest difference between
+OUT and IN from 0.2 us after each step (switch_error_mv) and the largest current back into VDD
+(switch_back_ma).
 
 Results
 -------
-Schematic, commit 5cd29d4, one run of the tune_reg bench at each corner:
+Schematic, commit COMMIT, ``signoff sim signoff/ladder_bpf.toml tune_reg`` at each corner:
 
-=========  ======  =========  ===========  ========  ==========  ========
-corner     pm_deg  zout_1mhz  zout_100mhz  settle    full load   VDDH
-                   (ohm)      (ohm)        (ns)      error (mV)  line (mV)
-=========  ======  =========  ===========  ========  ==========  ========
-tt         58.5    0.20       13.2         16.5      0.34        0.23
-ss_hot     57.4    0.47       24.9         25.6      0.39        0.18
-ff_cold    56.9    0.09       7.0          11.5      0.32        0.30
-sf_cold    64.0    0.28       12.0         24.9      0.34        0.02
-fs_hot     52.6    0.27       20.2         14.7      0.37        0.31
-=========  ======  =========  ===========  ========  ==========  ========
+=========  ======  =========  ===========  ========  ==========  ========  =========  ========
+corner     pm_deg  zout_1mhz  zout_100mhz  settle    full load   VDDH      supply     back into
+                   (ohm)      (ohm)        (ns)      error (mV)  line (mV) change     VDD (mA)
+                                                                           (mV)
+=========  ======  =========  ===========  ========  ==========  ========  =========  ========
+tt         60.4    0.63       26.8         62.1      0.24        0.20      20.6       20.3
+ss_hot     59.8    2.22       41.5         240.4     0.24        0.18      32.3       15.2
+ff_cold    58.1    0.26       14.6         24.1      0.23        0.24      26.0       26.0
+sf_cold    66.7    0.70       25.0         80.0      0.15        0.21      18.5       17.2
+fs_hot     55.2    0.71       33.8         59.8      0.25        0.02      26.6       21.6
+=========  ======  =========  ===========  ========  ==========  ========  =========  ========
 
-The worst margin is idle in every run (52.6 to 64.0 deg). With load the loop crosses at 26 to
-85 MHz with 72 to 87 deg. The worst impedance at 1 MHz is at 5 mA and 1.93 V, within the budget of
-about 0.5 ohm at every corner. At 100 MHz the pin's impedance is that of its capacitance (7 to
-25 ohm), which the loop no longer lowers. The crossings of the record "Crossings" were not run:
-their configuration gives no vddh parameter.
+The worst margin is idle in every run. The worst impedance at 1 MHz and the longest settling are
+in VDD mode at 0.88 VDD and 25 mA, where the follower runs in triode (crossover 7 MHz at ss_hot).
+The pins of the five tuned corners carry 3 to 23 mA, and at 5 mA that case settles in 41 ns at
+ss_hot. At 100 MHz the pin's impedance is that of its capacitance, which the loop no longer lowers.
+The crossings of the record "Crossings" were not run: their configuration gives no vddh parameter.
+
+Scratch decks at tt with mismatch (the kit's mismatch switch on, seeds 1 to 20) held the ideal
+diode closed at idle in VDD mode in all 20 seeds. Through the change of supply at 20 mA (seeds 1 to
+6) OUT stayed within 32 mV of IN from 20 ns after each step of IN, and at most 23.5 mA flowed back
+into VDD.
 
 Single-stage error amplifier
 ----------------------------
@@ -102,9 +132,3 @@ them: the load diode sat 1.40 V below VDDH 3.0 V, and the inputs' sources only 0
 The loop gain fell (crossover 5 MHz, OUT 4 to 12 mV above IN, settling 137 ns). 5 um inputs and
 60 um loads raise the inputs' gate-source voltage and lower the diode's, and the error is 0.34 mV
 there.
-
-More decoupling
----------------
-Doubling the decoupling to 16000 um2 took the idle margin at fs_hot from 52.6 to 43.4 deg and
-raised the impedance at 100 MHz (from 20.2 to 22.8 ohm), because the output pole falls into the
-crossover. A few hundred pF would be needed before the capacitance alone set the 100 MHz figure.
