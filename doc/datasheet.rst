@@ -58,7 +58,8 @@ Ports
    * - VDD
      - supply
      - 1.62 to 1.98 V
-     - Followers, bias, test switches and detector.
+     - Followers, bias, test switches and detector. With AUTO high also each tuning pin while it is
+       below 0.9 VDD.
    * - VTUNE_F
      - supply
      - 1.30 to 1.98 V
@@ -86,7 +87,8 @@ Ports
    * - VDDH
      - supply
      - 3.0 to 3.6 V
-     - Reference, DACs and regulators of the on-chip tuning.
+     - Reference, DACs and regulators of the on-chip tuning, and each tuning pin while it is above
+       0.9 VDD.
    * - AUTO
      - input
      - 0 or VDD, static
@@ -274,14 +276,22 @@ record of the same design (outside CI, extracted resonator):
 Power
 -----
 
-Power is taken from a transient of the whole filter after its tuning, from VDD and both tuning
-pins. The specification sets its limit at the typical corner only. The fast and cold corners take
+With AUTO low, power is taken from a transient of the whole filter after its tuning, from VDD and
+both tuning pins. The specification sets its limit at the typical corner only. The fast and cold corners take
 the upper trim codes and tune VTUNE_F above tt's, and every finger's current rises with it, so the
 supply must be sized for the largest figure in the table. The largest is at fs_hot, whose raised
 code draws about 22 mA from VTUNE_F. The table also gives the trim code and
 both pins that each corner's search found.
 
 .. include:: datasheet_power.rst
+
+With AUTO high the pins' current comes from VDD while each pin is below 0.9 VDD and from VDDH
+above, through the regulators. At tt both pins run from VDD, and the power from VDD and VDDH is
+28.8 mW (autotune_im3, ``signoff sim`` of commit 52d4624, extracted core, tuning blocks as
+schematics), which fails the limit of 24 mW. The pins' current with the IP's own current on VDD
+takes 25.4 mW at 1.8 V before any current of the regulators (note "Power with AUTO high"). The
+same runs give 41.4 mW at ss_hot, 43.2 mW at ff_cold, 41.6 mW at sf_cold and 83.0 mW at fs_hot,
+where the specification sets no limit.
 
 Core layout
 -----------

@@ -434,6 +434,11 @@ resonator after that.
    * - R28
      - A 5 ohm regulator lets the filter's own supply current at f2 - f1 and near 100 MHz make IM3.
      - Major
-     - The regulator's output impedance is 0.09 to 0.47 ohm at 1 MHz (note "Tuning regulator"),
-       and the IM3 bench runs with the reference, DACs and regulators in place.
+     - The regulator's output impedance at 1 MHz is 0.15 to 1.12 ohm at 1.35 and 1.93 V (note
+       "Tuning regulator"), and the IM3 bench runs with the reference, DACs and regulators in place.
      - row autotune_im3 with im3_diff_db printed against the same run on the bench's pins.
+   * - R29
+     - With AUTO high the pins' 13.4 mA was paid at VDDH: 54.8 mW at tt.
+     - Serious
+     - Pins below 0.9 VDD run from VDD; 28.8 mW remains (note "Power with AUTO high").
+     - rows power_auto, tune_supply_change.

@@ -91,7 +91,7 @@ OUT and IN from 0.2 us after each step (switch_error_mv) and the largest current
 
 Results
 -------
-Schematic, commit COMMIT, ``signoff sim signoff/ladder_bpf.toml tune_reg`` at each corner:
+Schematic, commit 52d4624, ``signoff sim signoff/ladder_bpf.toml tune_reg`` at each corner:
 
 =========  ======  =========  ===========  ========  ==========  ========  =========  ========
 corner     pm_deg  zout_1mhz  zout_100mhz  settle    full load   VDDH      supply     back into

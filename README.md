@@ -11,8 +11,8 @@ resonators B and C and reads resonator A's amplitude out through a full-wave det
 With AUTO high the IP tunes itself. A sequencer (tune_seq, SystemVerilog) clocked by the 50 MHz
 reference REF injects a tone on the input units' gates, runs Dishal's first step with the filter's
 own detectors and a level comparator, picks the trim code and sets both tuning voltages through
-9-bit DACs on a bandgap reference and two regulators from VDDH. With AUTO low every pin works as
-before, and every filter bench tunes the filter from outside with the same method.
+9-bit DACs on a bandgap reference and two regulators, which run each pin from VDD while it is below
+0.9 VDD and from VDDH above. With AUTO low every pin works as before, and every filter bench tunes the filter from outside with the same method.
 
 The [datasheet](doc/datasheet.rst) is the reference for users of the IP: ports, operating
 conditions, the tuning procedure, the electrical characteristics of the last sign-off run and the
@@ -109,14 +109,14 @@ PASS:
 |---|---|---|---|
 | INP, INN | input | AC coupled | differential input, 100 mV peak per tone |
 | OUTP, OUTN | output | C.X1 | differential output, 100 fF per side |
-| VDD | supply | 1.62 to 1.98 V | followers, bias, switches, detector |
+| VDD | supply | 1.62 to 1.98 V | followers, bias, switches, detector; with AUTO high also each tuning pin below 0.9 VDD |
 | VTUNE_F | supply | 1.30 to 1.98 V | frequency tuning |
 | VTUNE_Q | supply | 1.30 to 1.98 V | Q tuning, any value against VTUNE_F |
 | VSS | ground | 0 V | |
 | SHORT_B, SHORT_C | input | VDD levels | test mode: short resonator B, resonator C |
 | DETP, DETN | output | DC | detector level and its reference |
 | CT2, CT1, CT0 | input | VDD levels, static | capacitor trim code, found by the tuning |
-| VDDH | supply | 3.0 to 3.6 V | reference, DACs and regulators of the on-chip tuning |
+| VDDH | supply | 3.0 to 3.6 V | reference, DACs and regulators of the on-chip tuning, and each tuning pin above 0.9 VDD |
 | AUTO | input | VDD levels, static | high: the on-chip tuning drives VTUNE_F, VTUNE_Q, the code and the shorts, and those pins are left open |
 | REF | input | 50 MHz, VDD levels | tuning tone and the sequencer's clock |
 | TUNE | input | VDD levels | a rising edge starts a tuning run |
@@ -181,7 +181,7 @@ benches/auto_tune.inc names the nodes of ladder_bpf_auto for the same search.
 | input_detector | cells/input_detector.spice, inside the core | 2:1 capacitive divider on each gate and a rectifier, the reference for the gain step |
 | tune_ref | cells/tune_ref.spice | bandgap of pnp and res_high_po on VDDH with its start-up, buffered to VBOT 1.20 V and VTOP 1.98 V |
 | tune_dac | cells/tune_dac.spice | 9-bit R-2R of res_high_po between VBOT and VTOP, 1.523 mV a step, native switches behind level shifters to VDDH |
-| tune_reg | cells/tune_reg.spice | two-stage error amplifier and nfet_03v3_nvt followers from VDDH, 24 pF of MOS decoupling, 0 to 25 mA |
+| tune_reg | cells/tune_reg.spice | two-stage error amplifier on VDDH and an nfet_03v3_nvt follower, whose drain is VDD through an ideal diode below 0.9 VDD and a ramped follower from VDDH above, 0 to 25 mA |
 | tune_cmp | cells/tune_cmp.spice | input selector, gm integrator with its outputs swapped between the two halves of a decision, strongARM comparator and latch |
 | tune_afe | cells/tune_afe.spice | two DACs, two regulators and the comparator |
 | tune_mux | cells/tune_mux.spice | code and short pins from outside or from the sequencer |
@@ -210,13 +210,14 @@ without it ss_hot and sf_cold miss -32 dBc on the codes that the F code alone pi
 rule of the on-chip tuning"), so the on-chip codes agree with the benches' at tt and may be one
 lower at the slow and cold corners. The notes "Tuning sequencer", "Tuning reference", "Tuning
 regulator", "Tuning front end", "Tone injector and input detector layout", "Window of the first F
-bisection" and "Run time of the on-chip tuning" give the blocks and their figures.
+bisection", "Run time of the on-chip tuning" and "Power with AUTO high" give the blocks and their
+figures.
 
 | bench | kind | what it does |
 |---|---|---|
 | logic, logic_reset | command, no corners | Icarus: tune_seq around a behavioural model of the loop at the five corners' parameters, with mismatch draws, far starts and FAIL cases; the reset test with every input unknown |
 | tune_ref | deck | loop gains (Middlebrook), start-up from a VDDH ramp, drift over VDDH |
-| tune_reg | deck | loop gain at no load and full load, output impedance at 1 and 100 MHz, settling, start-up |
+| tune_reg | deck | loop gain at no load and full load from either supply, output impedance at 1 and 100 MHz, settling, a change of supply at 20 mA |
 | tune_afe | deck | DAC steps and non-linearity, DAC settling, two decisions on a known 0.2 mV difference |
 | autotune | command (measure/autotune.py) | ladder_bpf_auto with tune_seq in Icarus through d_cosim from power-up with AUTO high, then filter_ac's figures at the pins and code that the loop left (autotune_ac.sp) |
 | autotune_im3 | deck | the benches' search on ladder_bpf_auto, two tones on those pins, then the DACs set to them with the reference and regulators in place and two tones again |
