@@ -15,7 +15,7 @@ Block diagram
 
                 +---------+      +---------+      +---------+
     INP/INN --->| 2 units |--->  |  res A  |<---->|  res B  |<---->|  res C  |---> OUTP/OUTN
-      (2 pF,    +---------+      | X1 | X2 |      | X1 | X2 |      | X1 | X2 |     (C.X1)
+      (3.2 pF,  +---------+      | X1 | X2 |      | X1 | X2 |      | X1 | X2 |     (C.X1)
        20 kohm)                  +---------+      +---------+      +---------+
                                   term 2u          couplings:       term 2u
                                   detector         1 unit in,       dummy detector
@@ -50,7 +50,7 @@ Ports
    * - INP, INN
      - input
      - AC coupled
-     - Differential input through 2 pF per side, biased at VCM through 20 kohm.
+     - Differential input through 3.2 pF per side, biased at VCM through 20 kohm.
    * - OUTP, OUTN
      - output
      - VCM within 0.1 V
@@ -109,7 +109,9 @@ Ports
      - End of a tuning run, and a run that ended at the edge of one of its ranges.
 
 The AUTO mode is described in the README's section "On-chip tuning". Its timing and its figures at
-every corner are not in this datasheet yet.
+every corner are not in this datasheet yet. With AUTO high IM3 fails at sf_cold, where the
+sequencer takes trim code 2 and IM3 on code 2 is -31.0 dBc (note "Code rule of the on-chip
+tuning").
 
 VTUNE_Q needs no sequencing against VTUNE_F. The common modes stay clear of a latch anywhere in
 the square of both pins over their ranges (row ``pin_square_latch``).
@@ -167,19 +169,24 @@ Tuning
 
 The filter must be tuned before use, because every transconductor's gm and every node's loss move
 with process, supply and temperature. Tuning follows the first step of Dishal's method. It chooses
-the trim code first, then runs a frequency step and a Q step, both twice.
+the trim code first, then runs a frequency step and a Q step, both twice. A tuning holds the
+specification's rows only near the temperature and VDD at which it was made. With the pins held
+from a tuning at 27 C, the centre frequency, bandwidth, ripple and attenuation fail at 85 C and at
+-20 C, so the filter must be tuned again after a change of temperature or VDD. With AUTO high the
+held codes hold the pins in the same way, and a rising edge of TUNE starts the new tuning.
 
 Trim code
 ~~~~~~~~~
 
 1. The code is set to 3 and the frequency step below is run once, with VTUNE_Q equal to VTUNE_F.
-2. The current into VTUNE_F is read at the tuned setting and 0.1 V above it. With the current
-   taken as a (V - V0) squared, the VTUNE_F of every other code follows from its node capacitance,
-   and so does the proxy, the pin current per unit of node capacitance, which grows with the
-   fingers' overdrive.
+2. The current into VTUNE_F, in mA, is read at the tuned setting and 0.1 V above it and fitted as
+   a (V - V0) squared. The node capacitance of code c is 5.3 + c trim steps, so code c tunes at
+   VTUNE_F = V0 + (VTUNE_F on code 3 - V0) (5.3 + c) / 8.3. Its proxy, which grows with the
+   fingers' overdrive, is the predicted pin current a (VTUNE_F - V0) squared divided by 5.3 + c.
 3. The code is the lowest one at which both the predicted VTUNE_F reaches 1.504 V and the
-   predicted proxy reaches its threshold, half a code step below tt's own point. A code whose
-   predicted VTUNE_F is above 1.93 V is never taken.
+   predicted proxy reaches 1.121. Both thresholds sit half a code step below tt's own point, and
+   the proxy's holds for the filter's own VTUNE_F current, read with SHORT_B and SHORT_C asserted
+   and VTUNE_Q equal to VTUNE_F. A code whose predicted VTUNE_F is above 1.93 V is never taken.
 4. If the code changed, the frequency step is run again at the new code.
 5. After the first Q step, a fast PMOS raises the code by two, within the same 1.93 V. It shows as
    an offset of VTUNE_Q from VTUNE_F below -0.03 V, or as VTUNE_F minus VCM below 0.69 V at the

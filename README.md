@@ -25,7 +25,7 @@ characteristic curves.
                                  |  90 fF a side          |  2:1 divider
             +---------+      +---------+      +---------+      +---------+
 INP/INN --->| 2 units |--->  |  res A  |<---->|  res B  |<---->|  res C  |---> OUTP/OUTN
-  (2 pF,    +---------+      | X1 | X2 |      | X1 | X2 |      | X1 | X2 |     (C.X1)
+  (3.2 pF,  +---------+      | X1 | X2 |      | X1 | X2 |      | X1 | X2 |     (C.X1)
    20 kohm)   GP/GN          +---------+      +---------+      +---------+
                               term 2u          couplings:       term 2u
                               detector         1 unit in,       detector (DETCP, DETCN)
@@ -207,8 +207,8 @@ detectors are compared. The sequence follows the benches' search:
 
 The logic's code rule uses the F code and DQ only. The benches keep the pin-current proxy, because
 without it ss_hot and sf_cold miss -32 dBc on the codes that the F code alone picks (note "Code
-rule of the on-chip tuning"), so the on-chip codes agree with the benches' at tt and may be one
-lower at the slow and cold corners. The notes "Tuning sequencer", "Tuning reference", "Tuning
+rule of the on-chip tuning"). With AUTO high IM3 therefore fails at sf_cold, where the sequencer
+takes trim code 2 (logic bench) and IM3 on code 2 is -31.0 dBc. The notes "Tuning sequencer", "Tuning reference", "Tuning
 regulator", "Tuning front end", "Tone injector and input detector layout", "Window of the first F
 bisection", "Run time of the on-chip tuning" and "Power with AUTO high" give the blocks and their
 figures.
@@ -222,8 +222,8 @@ figures.
 | autotune | command (measure/autotune.py) | ladder_bpf_auto with tune_seq in Icarus through d_cosim from power-up with AUTO high, then filter_ac's figures at the pins and code that the loop left (autotune_ac.sp) |
 | autotune_im3 | deck | the benches' search on ladder_bpf_auto, two tones on those pins, then the DACs set to them with the reference and regulators in place and two tones again |
 
-The autotune bench runs at tt in CI, and `make autotune-corners` runs it at the five corners beside
-filter_ac, outside CI. The kit's OpenROAD flow on tune_seq is not built yet, so its rows stand in
+The autotune bench is not in CI: `make autotune` runs it at tt, and `make autotune-corners` at the
+five corners beside filter_ac. The kit's OpenROAD flow on tune_seq is not built yet, so its rows stand in
 signoff/pending.
 
 ## Results
@@ -268,13 +268,16 @@ and the closed loop of the on-chip tuning, which is not in CI.
 | logic_bench | 0 failures | 0 (5 listed misses) | | met |
 | logic_reset | 0 unknowns | 0 | | met |
 | flow rows | | not built | | open |
-| autotune_im3 (project) | at most -32 dBc | -34.6 dBc | fs_hot | met, within 0.6 dB of the bench's pins |
+| autotune_im3 (project) | at most -32 dBc | -34.6 dBc | fs_hot | met on the benches' codes, within 0.6 dB of the bench's pins; on the sequencer's code 2 at sf_cold IM3 fails (-31.0 dBc on code 2, note "Code rule of the on-chip tuning") |
 | tune_dq (project) | -0.05 to 0.05 V | -0.107 V | fs_hot | out of reach, open |
 
 The closed loop (make autotune) has no complete run yet. A partial run of 13 us at tt (commit
 27cbf00's design, 1 ns largest step) scanned from code 0 to 192 (1.49 V), where A passed the input
 detector, and its F bisection was closing on codes 230 to 250 when it stopped, against 236 for the
-benches' 1.559 V. A whole run at 0.5 ns steps took more than 80 minutes of one core.
+benches' 1.559 V. A whole run at 0.5 ns steps took more than 80 minutes of one core. Under
+mismatch at tt the on-chip Q tuning is outside its 0.3 dB budget: Q decisions run through the whole
+top level on transistors pointed the wrong way several codes from each sample's own answer, where
+without mismatch they are right, so with AUTO high the ripple row under mismatch fails.
 
 The code, the pins, IM3 and power at each corner (power is limited at tt only):
 
