@@ -110,6 +110,10 @@ in VDD mode at 0.88 VDD and 25 mA, where the follower runs in triode (crossover 
 The pins of the five tuned corners carry 3 to 23 mA, and at 5 mA that case settles in 41 ns at
 ss_hot. At 100 MHz the pin's impedance is that of its capacitance, which the loop no longer lowers.
 The crossings of the record "Crossings" were not run: their configuration gives no vddh parameter.
+At fs_hot and sf_cold some of the bench's operating points converge only through ngspice's
+transient fallback (at tt and ff_cold through source stepping), which signoff notes. Each of those
+cases is still held to the bench's checks: the follower's supply against its level, and OUT - IN,
+at most 0.47 mV in the CI run of commit d1f33fc.
 
 Scratch decks at tt with mismatch (the kit's mismatch switch on, seeds 1 to 20) held the ideal
 diode closed at idle in VDD mode in all 20 seeds. Through the change of supply at 20 mA (seeds 1 to

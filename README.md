@@ -228,19 +228,17 @@ signoff/pending.
 
 ## Results
 
-Figures from the last whole CI run (`.ci/run` from a fresh clone of commit 27cbf00, with an empty
-HOME and a read-only copy of the shared documents beside it, exit 2 after 2102 s), which runs
+Figures from the last whole CI run (`.ci/run` from a fresh clone of commit d1f33fc, with an empty
+HOME and a read-only copy of the shared documents beside it, exit 0 after 2224 s), which runs
 `signoff run` on signoff/core.toml, signoff/ladder_bpf.toml and signoff/resonator.toml. Every filter
 bench simulates the whole core as Magic extracts it (capacitance only), with the tone injector and
 the input detector drawn inside it, at the five corners and over 20 mismatch samples at tt, each
 after its own tuning search. The tuning blocks beside the core (tune_ref, tune_afe, tune_mux) are
-schematics. The verdicts were SIGNOFF PASS for the core and the resonator and SIGNOFF FAIL for
-ladder_bpf: function_tt was missed at -7.16 dB, because the tuning's loads on the input units'
-gates lowered the gain from the inputs. Commit e465d64 enlarges the coupling capacitors to 3.2 pF
-(note "Gain from the inputs with the tuning's loads on the gates"), after which filter_tran at tt
-gave -6.78 dB, filter_im3 at fs_hot -33.5 dBc, and the core's DRC and LVS passed. The whole CI was not run again after that change.
-The open items of signoff/pending are the flow rows, the out-of-reach row tune_dq, its crossing,
-and the closed loop of the on-chip tuning, which is not in CI.
+schematics. The verdicts were SIGNOFF PASS for the core and the resonator and SIGNOFF OPEN for
+ladder_bpf, which is not a sign-off: every failing row stands in signoff/pending. Those are
+power_auto (out of reach with this core, note "Power with AUTO high"), the flow rows, the
+out-of-reach row tune_dq and its crossing, and the closed loop of the on-chip tuning, which is not
+in CI.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -249,27 +247,32 @@ and the closed loop of the on-chip tuning, which is not in CI.
 | fc | 48.5 to 51.5 MHz | 49.97 MHz | fs_hot | met |
 | bw | 4.25 to 5.75 MHz | 4.85 MHz | ss_hot | met |
 | ripple | at most 1.5 dB | 0.00 dB | every corner | met |
-| bw_mismatch | 4.25 to 5.75 MHz | 4.71 MHz | tt, sample 20 | met |
+| bw_mismatch | 4.25 to 5.75 MHz | 4.71 MHz | tt, sample 2 | met |
 | atten_40 | at least 28 dB | 39.6 dB | ff_cold | met |
 | atten_60 | at least 28 dB | 34.2 dB | ff_cold | met |
-| im3 | at most -32 dBc | -34.2 dBc | fs_hot | met |
+| im3 | at most -32 dBc | -33.5 dBc | fs_hot | met |
 | noise | at most 550 uV | 254 uV | ss_hot | met |
-| power | at most 24 mW at tt | 22.3 mW | tt | met (22.30 mW after e465d64) |
-| test_peak | 48.5 to 51.5 MHz | 49.87 MHz | sf_cold | met |
+| power | at most 24 mW at tt | 22.3 mW | tt | met (AUTO low, both pins from outside) |
+| power_auto | at most 24 mW at tt | 28.8 mW | tt | missed, out of reach with this core (pending) |
+| test_peak | 48.5 to 51.5 MHz | 49.86 MHz | sf_cold | met |
 | model_fc | at most 1% at tt | 0.039% | tt | met |
 | tune_f, tune_q | 1.30 to 1.98 V | 1.846 V, 1.739 V | fs_hot | met |
-| function_tt | -7 to -5 dB at tt | -7.16 dB | tt | missed in the run; -6.78 dB after e465d64 (filter_tran at tt) |
+| function_tt | -7 to -5 dB at tt | -6.78 dB | tt | met |
 | function | at least 28 dB | 34.3 dB | ss_hot | met |
-| startup | at most 1 dB | 0.20 dB | ss_hot | met |
+| startup | at most 1 dB | 0.19 dB | ss_hot | met |
 | stability | at most -40 dB | -48.3 dB | fs_hot | met |
-| regulator_stability | at least 45 deg | 52.6 deg | fs_hot | met (schematic) |
+| regulator_stability | at least 45 deg | 55.2 deg | fs_hot | met (schematic) |
 | reference_stability | at least 45 deg | 57.9 deg | fs_hot | met (schematic) |
 | reference_startup | at most 1% | 0.0003% | ss_hot | met (schematic) |
 | logic_bench | 0 failures | 0 (5 listed misses) | | met |
 | logic_reset | 0 unknowns | 0 | | met |
 | flow rows | | not built | | open |
-| autotune_im3 (project) | at most -32 dBc | -34.6 dBc | fs_hot | met on the benches' codes, within 0.6 dB of the bench's pins; on the sequencer's code 2 at sf_cold IM3 fails (-31.0 dBc on code 2, note "Code rule of the on-chip tuning") |
+| autotune_im3 (project) | at most -32 dBc | -33.9 dBc | fs_hot | met on the benches' codes, within 0.65 dB of the bench's pins; on the sequencer's code 2 at sf_cold IM3 fails (-31.0 dBc on code 2, note "Code rule of the on-chip tuning") |
+| tune_supply_change (project) | at most 50 mV | 32.3 mV | ss_hot | met (schematic) |
+| tune_supply_back (project) | at most 30 mA | 26.0 mA | ff_cold | met (schematic) |
 | tune_dq (project) | -0.05 to 0.05 V | -0.107 V | fs_hot | out of reach, open |
+
+With AUTO high the same run gives 28.8 mW at tt, where both regulators run their pins from VDD.
 
 The closed loop (make autotune) has no complete run yet. A partial run of 13 us at tt (commit
 27cbf00's design, 1 ns largest step) scanned from code 0 to 192 (1.49 V), where A passed the input
@@ -279,23 +282,19 @@ mismatch at tt the on-chip Q tuning is outside its 0.3 dB budget: Q decisions ru
 top level on transistors pointed the wrong way several codes from each sample's own answer, where
 without mismatch they are right, so with AUTO high the ripple row under mismatch fails.
 
-The code, the pins, IM3 and power at each corner (power is limited at tt only):
+The code, the pins, IM3 and power at each corner with AUTO low (power is limited at tt only):
 
 | corner | code | VTUNE_F | VTUNE_Q | IM3 | power |
 |---|---|---|---|---|---|
-| tt | 3 | 1.559 V | 1.580 V | -33.8 dBc | 22.2 mW |
-| ss_hot | 1 | 1.612 V | 1.628 V | -34.8 dBc | 21.0 mW |
-| ff_cold | 7 | 1.591 V | 1.609 V | -34.2 dBc | 31.1 mW |
-| sf_cold | 3 | 1.654 V | 1.692 V | -33.1 dBc | 21.7 mW |
-| fs_hot | 6 (raised from 4) | 1.846 V | 1.739 V | -32.7 dBc | 51.7 mW |
-
-The core adds about 300 fF a side to every X1 node, against the schematic top level with the
-extracted resonators (CI run of commit fa6a23d), so every corner tunes a few mV higher and sf_cold
-now takes code 3 in place of 4 (-33.1 dBc, against -34.6 dBc on code 4 before).
+| tt | 3 | 1.559 V | 1.580 V | -34.7 dBc | 22.3 mW |
+| ss_hot | 1 | 1.612 V | 1.629 V | -35.7 dBc | 21.1 mW |
+| ff_cold | 7 | 1.591 V | 1.609 V | -35.0 dBc | 31.3 mW |
+| sf_cold | 3 | 1.655 V | 1.693 V | -34.0 dBc | 21.8 mW |
+| fs_hot | 6 (raised from 4) | 1.846 V | 1.739 V | -33.5 dBc | 51.9 mW |
 
 fs_hot takes code 4 by the proxy rule and is raised to code 6, because its dq (-0.103 V) and its
 VTUNE_F minus VCM (0.651 V) both mark the fast PMOS. On code 4 it gave -30.2 dBc in the CI run of
-commit 1dd71db. The raise costs power there, 51.7 mW with about 22 mA into VTUNE_F, where the
+commit 1dd71db. The raise costs power there, 51.9 mW with about 22 mA into VTUNE_F, where the
 specification sets none. The note "Two-tone intermodulation" gives the analysis and the runs at
 other temperatures.
 
@@ -305,25 +304,25 @@ Project rows of the same run:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| group_delay | at least 60 ns | 128.9 ns | ff_cold | met |
-| group_delay_mismatch | at least 60 ns | 128.3 ns | tt, sample 19 | met |
-| tune_f_mismatch, tune_q_mismatch | 1.30 to 1.98 V | 1.562 V, 1.585 V | tt, samples 14 and 8 | met |
+| group_delay | at least 60 ns | 129.0 ns | ff_cold | met |
+| group_delay_mismatch | at least 60 ns | 128.2 ns | tt, sample 4 | met |
+| tune_f_mismatch, tune_q_mismatch | 1.30 to 1.98 V | 1.563 V, 1.583 V | tt, samples 18 and 5 | met |
 | tune_f_margin | 1.35 to 1.93 V | 1.846 V | fs_hot | met |
 | tune_q_margin | 1.35 to 1.93 V | 1.739 V | fs_hot | met |
 | tune_dq | -0.05 to 0.05 V | -0.107 V | fs_hot | missed at fs_hot only (pending) |
 | trim_loss | at most 5% | 4.66% | ss_hot | met (schematic bank beside the extracted filter) |
 | resonator_tune_f, resonator_tune_q | 1.30 to 1.98 V | 1.846 V, 1.739 V | fs_hot | met |
 | resonator_q | 8.5 to 11.5 | 10.16 | tt | met |
-| test_peak_level | at least 2 mV | 4.7 mV | fs_hot | met |
+| test_peak_level | at least 2 mV | 4.3 mV | fs_hot | met |
 | test_edge | at least 2 dB | 7.3 dB | fs_hot | met |
 | sink_headroom | at least 0.40 V | 0.80 V | sf_cold | met |
 | unit_ratio | 19 to 21 | 20.0 | every corner | met |
-| unit_ratio_mismatch | 19 to 21 | 19.50 | tt, sample 20 | met |
-| integrator_phase | -2 to 2 mrad | 0.58 mrad | sf_cold | met |
+| unit_ratio_mismatch | 19 to 21 | 20.46 | tt, sample 3 | met |
+| integrator_phase | -2 to 2 mrad | 0.57 mrad | sf_cold | met |
 | pin_square_latch | at most 0.25 V | 0.161 V | sf_cold | met |
 | pin_square_wells | at least 0 V | 0.19 V | fs_hot | met |
 | switch_ron | at most 200 ohm | 139 ohm | sf_cold | met |
-| model_fc_corners | at most 1% (stretch) | 0.050% | fs_hot | met |
+| model_fc_corners | at most 1% (stretch) | 0.051% | fs_hot | met |
 | detector_level | at least 2 mV | 5.26 mV | fs_hot | met (schematic detector) |
 | detector_level_mismatch | at least 2 mV | 6.81 mV | tt, sample 1 | met (schematic detector) |
 
@@ -340,13 +339,9 @@ failed LVS:
 The note "Planted faults" gives the figures with and without each slip, from the design before the
 trim.
 
-CI took 1897 s (32 minutes) on 8 cores for a fresh clone of commit 98caf5b: 1567 s for the
-specification's benches of ladder_bpf, 164 s for its faults check, and about 3 minutes for the core
-(DRC, LVS, extraction, fc_core at five corners and its fault) and the resonator. That is 287 s more
-than the 1610 s of commit fa6a23d with the schematic top level. A filter_ac run at tt took 62 s on
-the extracted core against 57 s before, so the extraction costs about a tenth more simulation time,
-and the core's own configuration adds the rest. The run stays within the 120-minute limit but is two
-minutes over the 30-minute aim.
+CI took 2224 s (37 minutes) on 8 cores for a fresh clone of commit d1f33fc, within the 120-minute
+limit and seven minutes over the 30-minute aim. The specification's benches of ladder_bpf took
+2009 s and its faults check 110 s, and the core and the resonator about 2 minutes.
 
 ## Model
 
