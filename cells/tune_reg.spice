@@ -1,4 +1,4 @@
-* tuning pin regulator: error amplifier and native follower on VDDH
+* tuning pin regulator: error amplifier on VDDH, native follower from VDD or VDDH
 
 * the loop closes through the parent's wiring (OUT to FB), so the tune_reg bench can open it there
 .subckt tune_reg IN OUT EN VDDH VDD VSS NBIAS
@@ -32,12 +32,12 @@ xin_fb LD FB TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 ad=1.45 as=1.45 pd=1
 xin_in V1 IN TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xld_d LD LD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xld_o V1 LD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* tail, two copies of the core's sink device (60 uA)
+* tail, one copy of the core's sink device (30 uA)
 xtail0 TAIL NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xv1_off V1 EN_H VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage, drives the follower's gate
-* four times the load device against four sink copies, so it balances at the diode's voltage
+* four times the load device against two sink copies, so it balances at the diode's voltage
 xcs GATE V1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 * thick cascode on VDD keeps the thin sink copies below 1 V of drain
 xcs_casc GATE VDD CS_S VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -61,8 +61,8 @@ xfollow6 DRAIN GATE OUT VSS sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 ad=29 as=29 
 xfollow7 DRAIN GATE OUT VSS sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 
 * least load
-* 32 sink copies (about 1 mA) keep the follower's transconductance, and the idle phase margin,
-* with the pin drawing nothing
+* 8 sink copies (about 0.25 mA) keep the follower's transconductance, and the idle phase margin,
+* with the pin drawing nothing; OUT has no decoupling, which would lower the idle output pole
 xleast0 OUT NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xleast1 OUT NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xleast2 OUT NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -72,11 +72,7 @@ xleast5 OUT NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xleast6 OUT NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xleast7 OUT NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* decoupling, 8000 um2 of thick oxide (about 24 pF)
-* more capacitance lowers the output pole and costs the idle phase margin
-
 .ends tune_reg_loop
-
 
 .subckt tune_reg_supply IN NG EN_H ENB_H DRAIN VDDH VDD VSS
 
@@ -102,8 +98,8 @@ xcmp_sink CMP_S NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xsel SEL_H CMP_L VDDH VSS tune_reg_inv
 xsel_bar SEL_L SEL_H VDDH VSS tune_reg_inv
 
-* ramp of the VDDH follower's gate, about 4 uA into 3 pF
-* DRAIN then moves at about 1 V/us, slowly enough for the loop to follow it from VDD to VDDH
+* ramp of the VDDH follower's gate, about 1 uA
+* DRAIN then moves at about 3 V/us, slowly enough for the loop to follow it from VDD to VDDH
 xramp_bias RAMP_B RAMP_B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xramp_bias_casc RAMP_B VDD RAMP_BS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xramp_bias_sink RAMP_BS NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -133,11 +129,13 @@ xfrom_vddh11 VDDH GATE_H DRAIN VSS sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 ad=29
 * (DRAIN scale) while the switch is closed and at VDD while it is open, so it opens before much
 * current flows back into VDD and, with mismatch, does not chatter at light load
 xdrain_top DRAIN DRAIN_HALF VSS sky130_fd_pr__res_high_po w=1 l=300
-xdrain_bot DRAIN_HALF VSS VSS sky130_fd_pr__res_high_po w=1 l=300
+xdrain_bot DRAIN_HALF HALF_EN VSS sky130_fd_pr__res_high_po w=1 l=300
 xvdd_top VDD VDD_HALF VSS sky130_fd_pr__res_high_po w=1 l=297.5
 xvdd_bot VDD_HALF VDD_HYST VSS sky130_fd_pr__res_high_po w=1 l=300
-xvdd_hyst VDD_HYST VSS VSS sky130_fd_pr__res_high_po w=1 l=2.5
-xvdd_short VDD_HYST DIO_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvdd_hyst VDD_HYST HALF_EN VSS sky130_fd_pr__res_high_po w=1 l=2.5
+xvdd_short VDD_HYST DIO_B HALF_EN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one switch under both halves, so its drop moves them alike
+xhalf_en HALF_EN EN_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdio_in DIO_D DRAIN_HALF DIO_T VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdio_ref DIO_O VDD_HALF DIO_T VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdio_ld_d DIO_D DIO_D VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

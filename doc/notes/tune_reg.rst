@@ -40,8 +40,8 @@ pole at idle. With the pin idle in VDD mode at tt one regulator takes 0.31 mA fr
 load and the dividers) and 0.12 mA from VDDH.
 
 EN enters through two VDD inverters and a level shifter to VDDH. With EN low the follower gate and
-the ramp are pulled to VSS, the bias gates are at VSS, the threshold divider is off and the first
-stage's output rises to VDDH.
+the ramp are pulled to VSS, the bias gates are at VSS, the threshold divider and the ideal diode's
+halves are off and the first stage's output rises to VDDH.
 
 =========  ===========  ==============================================================
 Port       Level        Function

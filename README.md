@@ -272,8 +272,6 @@ in CI.
 | tune_supply_back (project) | at most 30 mA | 26.0 mA | ff_cold | met (schematic) |
 | tune_dq (project) | -0.05 to 0.05 V | -0.107 V | fs_hot | out of reach, open |
 
-With AUTO high the same run gives 28.8 mW at tt, where both regulators run their pins from VDD.
-
 The closed loop (make autotune) has no complete run yet. A partial run of 13 us at tt (commit
 27cbf00's design, 1 ns largest step) scanned from code 0 to 192 (1.49 V), where A passed the input
 detector, and its F bisection was closing on codes 230 to 250 when it stopped, against 236 for the
